@@ -1,0 +1,83 @@
+"""lvref schematic netlist from the parameter file (run in .venv-hdl21)."""
+
+import sys
+from pathlib import Path
+
+import hdl21 as h
+import sky130_hdl21 as sky130
+from hdl21.prefix import µ
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from skylayout.params import read_reference  # noqa: E402
+
+MODULES = {
+    "nfet_03v3_nvt": sky130.primitives.NMOS_3p3V_NAT,
+    "nfet_01v8": sky130.primitives.NMOS_1p8V_STD,
+    "nfet_01v8_lvt": sky130.primitives.NMOS_1p8V_LOW,
+    "pfet_01v8": sky130.primitives.PMOS_1p8V_STD,
+}
+
+
+def transistor(device):
+    # Give the junction sizes in metres: the package's defaults assume micron units.
+    params = sky130.Sky130MosParams(
+        w=device.w * µ,
+        l=device.l * µ,
+        nf=1,
+        ad=h.Literal("w*0.29e-6"),
+        As=h.Literal("w*0.29e-6"),
+        pd=h.Literal("2*(w+0.29e-6)"),
+        ps=h.Literal("2*(w+0.29e-6)"),
+        nrd=h.Literal("0.29e-6/w"),
+        nrs=h.Literal("0.29e-6/w"),
+    )
+    return MODULES[device.device](params)
+
+
+def build(reference):
+    @h.module
+    class lvref:
+        VDD, VSS, EN, VREF = h.Ports(4)
+        ENB = h.Signal()
+        TOP = h.Signal()
+
+    module = lvref
+
+    # enable inverter
+    module.add(transistor(reference.inverter_p)(d=module.ENB, g=module.EN, s=module.VDD, b=module.VDD), name="MINVP")
+    module.add(transistor(reference.inverter_n)(d=module.ENB, g=module.EN, s=module.VSS, b=module.VSS), name="MINVN")
+
+    # header and pull-down
+    module.add(transistor(reference.header)(d=module.TOP, g=module.ENB, s=module.VDD, b=module.VDD), name="MHEAD")
+    module.add(transistor(reference.pulldown)(d=module.VREF, g=module.ENB, s=module.VSS, b=module.VSS), name="MPD")
+
+    # M1 native stack, gate on VSS, top unit first
+    nodes = [module.TOP]
+    for index in range(1, reference.m1.units):
+        nodes.append(module.add(h.Signal(name=f"S{index}")))
+    nodes.append(module.VREF)
+    for index in range(reference.m1.units):
+        module.add(
+            transistor(reference.m1)(d=nodes[index], g=module.VSS, s=nodes[index + 1], b=module.VSS),
+            name=f"M1_{index + 1}",
+        )
+
+    # M2 diode units
+    for index in range(reference.m2.units):
+        module.add(
+            transistor(reference.m2)(d=module.VREF, g=module.VREF, s=module.VSS, b=module.VSS),
+            name=f"M2_{index + 1}",
+        )
+    return module
+
+
+def main():
+    params, output = sys.argv[1], Path(sys.argv[2])
+    module = build(read_reference(params))
+    output.parent.mkdir(parents=True, exist_ok=True)
+    with open(output, "w") as stream:
+        h.netlist(module, stream, fmt="spice")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,91 @@
+"""Tcl writer and batch runner for Magic."""
+
+import os
+import subprocess
+from pathlib import Path
+
+DONE = "skylayout: script finished"
+
+
+class MagicError(RuntimeError):
+    pass
+
+
+def um(value):
+    return f"{value:.3f}um"
+
+
+class Script:
+    def __init__(self, top, seed=1):
+        self.top = top
+        self.lines = [
+            f"random seed {seed}",
+            "drc off",
+            "snap internal",
+            f"cellname rename (UNNAMED) {top}",
+            f"load {top}",
+        ]
+
+    def add(self, line):
+        self.lines.append(line)
+
+    def box(self, x0, y0, x1, y1):
+        self.add(f"box {um(x0)} {um(y0)} {um(x1)} {um(y1)}")
+
+    def paint(self, layer, x0, y0, x1, y1):
+        self.box(x0, y0, x1, y1)
+        self.add(f"paint {layer}")
+
+    def label(self, text, layer, x0, y0, x1, y1, port=None):
+        self.box(x0, y0, x1, y1)
+        self.add(f"label {text} FreeSans 0.2um 0 0 0 c {layer}")
+        if port is not None:
+            self.add(f"port make {port}")
+
+    def write(self, gds_path=None, mag_folder=None):
+        if mag_folder is not None:
+            self.add(f"select top cell")
+            self.add(f"save {Path(mag_folder) / self.top}")
+        if gds_path is not None:
+            self.add(f"gds write {gds_path}")
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+def magicrc():
+    root = os.environ.get("PDK_ROOT")
+    pdk = os.environ.get("PDK", "sky130A")
+    if not root:
+        raise MagicError("PDK_ROOT is not set")
+    path = Path(root) / pdk / "libs.tech" / "magic" / f"{pdk}.magicrc"
+    if not path.is_file():
+        raise MagicError(f"no magicrc at {path}")
+    return path
+
+
+def run(script, folder, name="layout", limit_lines=200000):
+    """Run a Script or Tcl text in Magic; a Tcl error or a missing end marker raises MagicError."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    body = script.text() if isinstance(script, Script) else str(script)
+    (folder / f"{name}.body.tcl").write_text(body)
+    (folder / f"{name}.tcl").write_text(
+        f"if {{[catch {{source {{{name}.body.tcl}}}} message]}} {{\n"
+        f"  puts stderr \"skylayout: Tcl error: $message\"\n"
+        f"  exit 3\n"
+        f"}}\n"
+        f"puts \"{DONE}\"\n"
+        f"quit -noprompt\n"
+    )
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), f"{name}.tcl"]
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise MagicError("magic is not on PATH") from None
+    (folder / f"{name}.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or DONE not in result.stdout:
+        message = [line for line in result.stderr.splitlines() if line.strip()]
+        detail = "\n".join(message[-5:]) or "no message"
+        raise MagicError(f"Magic failed on {folder / name}.tcl (exit {result.returncode}): {detail}")
+    return result.stdout

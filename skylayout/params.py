@@ -1,0 +1,103 @@
+"""Parameter files shared by the netlist and layout generators."""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KITS = ("sky130",)
+
+# Length ranges in um that the kit's model bins cover.
+LENGTH_RANGE = {
+    "nfet_03v3_nvt": (0.5, 0.9),
+    "nfet_01v8": (0.15, 20.0),
+    "nfet_01v8_lvt": (0.15, 20.0),
+    "pfet_01v8": (0.15, 20.0),
+}
+WIDTH_MIN = {
+    "nfet_03v3_nvt": 0.42,
+    "nfet_01v8": 0.42,
+    "nfet_01v8_lvt": 0.42,
+    "pfet_01v8": 0.42,
+}
+
+ROLES = {
+    "m1": ("nfet_03v3_nvt", "nfet_01v8_lvt"),
+    "m2": ("nfet_01v8", "nfet_01v8_lvt"),
+    "header": ("pfet_01v8",),
+    "pulldown": ("nfet_01v8",),
+    "inverter_p": ("pfet_01v8",),
+    "inverter_n": ("nfet_01v8",),
+}
+
+
+class ParameterError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    role: str
+    device: str
+    w: float
+    l: float
+    units: int = 1
+
+    @property
+    def total_w(self):
+        return self.w * self.units
+
+    @property
+    def total_l(self):
+        return self.l * self.units
+
+
+@dataclass(frozen=True)
+class Reference:
+    kit: str
+    m1: Device
+    m2: Device
+    header: Device
+    pulldown: Device
+    inverter_p: Device
+    inverter_n: Device
+
+    @property
+    def l_ratio(self):
+        return self.m1.total_l / self.m2.l
+
+
+def _device(role, table, path):
+    if not isinstance(table, dict):
+        raise ParameterError(f"{path}: [{role}] is missing")
+    name = table.get("device")
+    if name not in ROLES[role]:
+        raise ParameterError(f"{path}: [{role}] device {name!r} is not one of {', '.join(ROLES[role])}")
+    try:
+        w = float(table["w"])
+        l = float(table["l"])
+        units = int(table.get("units", 1))
+    except (KeyError, TypeError, ValueError) as error:
+        raise ParameterError(f"{path}: [{role}] needs numbers w and l ({error})") from None
+    low, high = LENGTH_RANGE[name]
+    if not low <= l <= high:
+        raise ParameterError(f"{path}: [{role}] {name} l = {l} um lies outside the model bins, {low} to {high} um")
+    if w < WIDTH_MIN[name]:
+        raise ParameterError(f"{path}: [{role}] {name} w = {w} um is under {WIDTH_MIN[name]} um")
+    if units < 1:
+        raise ParameterError(f"{path}: [{role}] needs at least one unit")
+    return Device(role, name, w, l, units)
+
+
+def read_reference(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise ParameterError(f"{path}: no such parameter file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ParameterError(f"{path}: not valid TOML ({error})") from None
+    kit = data.get("kit")
+    if kit not in KITS:
+        raise ParameterError(f"{path}: kit {kit!r} is not one of {', '.join(KITS)}")
+    devices = {role: _device(role, data.get(role), path) for role in ROLES}
+    return Reference(kit=kit, **devices)
