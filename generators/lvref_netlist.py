@@ -5,7 +5,6 @@ from pathlib import Path
 
 import hdl21 as h
 import sky130_hdl21 as sky130
-from hdl21.prefix import µ
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from skylayout.params import read_reference  # noqa: E402
@@ -19,18 +18,8 @@ MODULES = {
 
 
 def transistor(device):
-    # Give the junction sizes in metres: the package's defaults assume micron units.
-    params = sky130.Sky130MosParams(
-        w=device.w * µ,
-        l=device.l * µ,
-        nf=1,
-        ad=h.Literal("w*0.29e-6"),
-        As=h.Literal("w*0.29e-6"),
-        pd=h.Literal("2*(w+0.29e-6)"),
-        ps=h.Literal("2*(w+0.29e-6)"),
-        nrd=h.Literal("0.29e-6/w"),
-        nrs=h.Literal("0.29e-6/w"),
-    )
+    # The kit's models take w and l in microns, as do the package's junction defaults.
+    params = sky130.Sky130MosParams(w=device.w, l=device.l, nf=1)
     return MODULES[device.device](params)
 
 
