@@ -2,6 +2,7 @@ import pytest
 
 from skylayout import magic
 
+
 def test_tcl_error_fails_with_message(tmp_path):
     script = magic.Script("broken")
     script.add("no_such_command 1 2")
