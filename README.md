@@ -1,0 +1,46 @@
+# Blerin
+
+Blerin is a Python library of SKY130 layout primitives, `skylayout`, and the first block built with it, `lvref`. The block is the low-voltage form of the two-transistor work-function reference. A native nfet_03v3_nvt stack (M1) with its gate on ground feeds a diode-connected nfet_01v8 (M2), and the two thresholds set VREF. An enable inverter drives a pfet header and an nfet pull-down that turn the core off. The plan for the block, its layout and its sign-off lives in the project's architecture document.
+
+| Port | Function |
+|---|---|
+| VDD | supply, 1.2 V to 1.8 V in operation |
+| VSS | ground and substrate |
+| EN | high enables the reference |
+| VREF | reference output, loaded by 2 pF |
+
+## Set-up on a fresh machine
+
+```
+bash .ci/run     # installs the Debian packages and both virtual environments, then runs make test
+make             # builds the views and runs the sign-off
+make test        # runs the tests and the sign-off, then prints the open items
+```
+
+`.ci/run` creates `.venv` (numpy, scipy, pytest, gdstk, matplotlib, klayout) and `.venv-hdl21` (hdl21, sky130-hdl21). The netlist generator runs in `.venv-hdl21` and everything else in `.venv`.
+
+## Tools the project needs
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off |
+| Magic 8.3 | layout generation through the kit's device generators |
+| ngspice | benches and studies |
+| netgen, KLayout | called by signoff for LVS and DRC |
+| SKY130 kit | found through `PDK_ROOT` and `PDK` |
+
+Only the last line of `signoff run`, SIGNOFF PASS, signs a design off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which `make test` prints.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| params | the sizes of each block, read by both generators |
+| skylayout | parameter reader, Magic Tcl writer and runner, device, ring and routing helpers |
+| generators | the Hdl21 netlist generator and the layout generator |
+| benches | ngspice decks that signoff runs |
+| signoff | sign-off configurations, the locked limits files and the open items |
+| tests | pytest tests, their input cases and the planted faults |
+| doc | the design review table and design notes |
+
+`make views` writes build/netlist/lvref.spice and build/gds/lvref.gds from a clean clone. Nothing under build/ is committed.
