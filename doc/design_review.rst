@@ -1,0 +1,91 @@
+Design review table
+===================
+
+This table follows the findings of the plan's design review and the cases of its second review. Each row names the case that fails, how serious it is, what we did about it, and the test, run or open item that covers it. An open item is a row of signoff/pending, which ``make test`` prints on every CI run.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - F1
+     - At ss, -40 C and 1.2 V the bare core charges 2 pF far slower than 100 us, and switched copies of the core cannot close the gap because each copy brings its capacitance with its conductance.
+     - serious
+     - No boost is built. The start-up buffer of the plan is the assist, and it is not built yet, so the bare core stands in the layout.
+     - Open items lvref:spec:startup_vdd and lvref:spec:startup_en, with the bare core's figures from the sign-off run.
+   * - F2
+     - Under mismatch the step at hand-over leaves the 1% band, and signoff judges the start-up rows without mismatch.
+     - serious
+     - The hand-over step must stay inside a third of the band at 3 sigma. It applies to the start-up buffer, which is not built yet.
+     - Open item missing:startup_mismatch.
+   * - F3
+     - With the L ratio chosen near 0.5 the far sweep end moves the TC by too little, and the lratio_far_end fault goes uncaught.
+     - serious
+     - W1/W2 must put the zero of the TC at an L ratio of 0.55 or more. The characterisation that picks the sizes is not written yet, so the provisional L ratio of 0.75 stands.
+     - Open items lvref:faults:lratio_far_end and missing:lratio_sweep.
+   * - F4
+     - ngspice's default gmin of 1e-12 S steals a large part of the core current at -40 C and shifts VREF.
+     - serious
+     - Every simulation sets gmin to 1e-15, the sign-off through the configuration's spice options and our own runs through the ngspice runner.
+     - tests/test_gmin.py, which compares VREF at ss and -40 C between gmin of 1e-15 and 1e-16.
+   * - F5
+     - Equation (6) is a square-law result and predicts about twice the simulated VREF in weak inversion.
+     - serious
+     - The comparison stays and its miss will be listed. The weak-inversion form is the prediction that must agree within 30%.
+     - Open item missing:eq6_check.
+   * - F6
+     - Rings drawn by the kit generators around each device hide a removed guard ring and break the common-centroid pitch.
+     - minor
+     - The lvref layout draws every device with ``guard 0`` and one substrate ring of its own around all devices and dummies. The layout check that looks for exactly one ring is not written yet.
+     - Open items missing:layout_check and primitives:faults:*.
+   * - F7
+     - A fresh clone has an empty build/, so sign-off would find no views.
+     - minor
+     - ``make test`` and ``make signoff`` depend on ``make views``.
+     - ``.ci/run`` on a clean clone at every landing.
+   * - F8
+     - The CI time may come close to the 60-minute limit on two cores.
+     - minor
+     - We measure the CI wall time at each landing and keep long sweeps out of CI.
+     - The closing note of each landing.
+
+Cases of the second review
+--------------------------
+
+The second review found five cases by reading the plan and the specification. None of the parts they concern is built yet, so each case is written here as a rule for that part and stays open under the item named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 34 26
+
+   * - Case
+     - What fails
+     - Rule for the part
+     - Open item
+   * - S1
+     - The one-shot window follows R and C, but the core's settling follows the transistors. At ss and -40 C with R and C low the window is about 40% shorter than at the locked ss_cold corner, and VREF then takes about 285 us.
+     - Size the window at ss and -40 C with R and C low, and run both start-up benches there as a required study case of our own beside the locked corners.
+     - lvref:spec:startup_vdd, lvref:spec:startup_en
+   * - S2
+     - A short EN-low pulse or a short VDD dip leaves the timing capacitor charged, so the next start gets almost no window and the bare core charges 2 pF.
+     - A switch discharges the timing capacitor quickly whenever EN is low or VDD collapses. Start-up cases after a 5 us EN-low pulse and after a short VDD dip join the start-up study.
+     - lvref:spec:startup_vdd, lvref:spec:startup_en
+   * - S3
+     - No bench starts the block at 1.0 V, where it must still work. An OTA that needs 1.1 V passes every row and fails there.
+     - The start-up assist must work at 1.0 V. Both start-up benches run at ss, -40 C and 1.0 V as a required study case.
+     - lvref:spec:startup_vdd, lvref:spec:startup_en
+   * - S4
+     - A ramp current mirrored from the core varies 3,000 times over the corners, so no one clock serves the converter at both ends.
+     - The ramp current comes from a bias with bounded spread, such as buffered VREF across an xhigh_po resistor, and one realistic clock frequency holds at all corners.
+     - missing:slope_frontend
+   * - S5
+     - The primitives' offset and ratio figures are signed, so a large negative error passes a lone maximum.
+     - Every primitives figure is printed as a magnitude, and each measurement is tested with an error of either sign just past its limit.
+     - primitives:spec:*
