@@ -10,13 +10,13 @@ NETLIST_SOURCES := skylayout/params.py generators/lvref_netlist.py params/lvref.
 
 all: signoff
 
-views: build/netlist/lvref.spice build/gds/lvref.gds
+views: build/netlist/lvref.spice build/gds/lvref.gds build/lef/lvref.lef
 
 build/netlist/lvref.spice: $(NETLIST_SOURCES)
 	$(HDL21_PYTHON) generators/lvref_netlist.py params/lvref.toml $@
 
-build/gds/lvref.gds: $(LAYOUT_SOURCES)
-	$(PYTHON) generators/lvref_layout.py params/lvref.toml $@
+build/gds/lvref.gds build/lef/lvref.lef &: $(LAYOUT_SOURCES)
+	$(PYTHON) generators/lvref_layout.py params/lvref.toml build/gds/lvref.gds build/lef/lvref.lef
 
 signoff: views
 	signoff run signoff/lvref.toml

@@ -42,15 +42,23 @@ class Script:
         if port is not None:
             self.add(f"port make {port}")
 
-    def write(self, gds_path=None, mag_folder=None):
+    def write(self, gds_path=None, mag_folder=None, lef_path=None):
         if mag_folder is not None:
             self.add(f"select top cell")
             self.add(f"save {Path(mag_folder) / self.top}")
         if gds_path is not None:
             self.add(f"gds write {gds_path}")
+        if lef_path is not None:
+            self.add(f"lef write {lef_path}")
 
     def text(self):
         return "\n".join(self.lines) + "\n"
+
+
+def prepend_comment(path, text):
+    """Put a comment line on top of a LEF that Magic wrote, since its lef write has no option for one."""
+    path = Path(path)
+    path.write_text(f"# {text}\n" + path.read_text())
 
 
 def magicrc():
