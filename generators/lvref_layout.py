@@ -172,10 +172,10 @@ def draw(script, reference):
         vstrap(script, "metal2", unit.right.cx, snap(ring.bottom.cy), y)
 
     # ports
-    port(script, "VDD", "metal1", Rect(tap.x0, tap.y0, tap.x0 + 0.5, tap.y1), 1)
-    port(script, "VSS", "metal1", Rect(ring.left.x0, ring.left.cy - 0.25, ring.left.x1, ring.left.cy + 0.25), 2)
-    port(script, "EN", "metal1", Rect(en.x0, y_band - 0.2, en.x1, y_band + 0.2), 3)
-    port(script, "VREF", "metal2", Rect(trunk.x0, trunk.cy - 0.2, trunk.x1, trunk.cy + 0.2), 4)
+    port(script, "VDD", "metal1", Rect(tap.x0, tap.y0, tap.x0 + 0.5, tap.y1), 1, use="power")
+    port(script, "VSS", "metal1", Rect(ring.left.x0, ring.left.cy - 0.25, ring.left.x1, ring.left.cy + 0.25), 2, use="ground")
+    port(script, "EN", "metal1", Rect(en.x0, y_band - 0.2, en.x1, y_band + 0.2), 3, direction="input")
+    port(script, "VREF", "metal2", Rect(trunk.x0, trunk.cy - 0.2, trunk.x1, trunk.cy + 0.2), 4, direction="output")
     return ring.outer
 
 

@@ -36,11 +36,15 @@ class Script:
         self.box(x0, y0, x1, y1)
         self.add(f"paint {layer}")
 
-    def label(self, text, layer, x0, y0, x1, y1, port=None):
+    def label(self, text, layer, x0, y0, x1, y1, port=None, use=None, direction=None):
         self.box(x0, y0, x1, y1)
         self.add(f"label {text} FreeSans 0.2um 0 0 0 c {layer}")
         if port is not None:
             self.add(f"port make {port}")
+            if use is not None:
+                self.add(f"port use {use}")
+            if direction is not None:
+                self.add(f"port class {direction}")
 
     def write(self, gds_path=None, mag_folder=None, lef_path=None):
         if mag_folder is not None:

@@ -94,6 +94,6 @@ def mcon(script, x, y):
     return Rect.around(x, y, MCON_PAD)
 
 
-def port(script, name, layer, rect, index):
+def port(script, name, layer, rect, index, use="signal", direction="inout"):
     rect = rect.snapped()
-    script.label(name, layer, rect.x0, rect.y0, rect.x1, rect.y1, port=index)
+    script.label(name, layer, rect.x0, rect.y0, rect.x1, rect.y1, port=index, use=use, direction=direction)
