@@ -41,6 +41,7 @@ Only the last line of `signoff run`, SIGNOFF PASS, signs a design off. SIGNOFF O
 | benches | ngspice decks that signoff runs |
 | signoff | sign-off configurations, the locked limits files and the open items |
 | tests | pytest tests, their input cases and the planted faults |
+| views | hand-over views, now the LEF abstract |
 | doc | the design review table and design notes |
 
-`make views` writes build/netlist/lvref.spice and build/gds/lvref.gds from a clean clone. Nothing under build/ is committed.
+`make views` writes build/netlist/lvref.spice, build/gds/lvref.gds and build/lef/lvref.lef from a clean clone. Nothing under build/ is committed. The LEF abstract is also kept under views/, and the sign-off checks that the committed copy equals the one just built, so a layout change needs `cp build/lef/lvref.lef views/lvref.lef`.
