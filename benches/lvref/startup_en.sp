@@ -1,0 +1,46 @@
+lvref start-up from an EN ramp, VDD settled
+xdut vdd 0 en vref lvref
+vdd vdd 0 {vdd}
+ven en 0 dc {vdd} pwl(0 0 1u {vdd})
+cload vref 0 2p
+
+.control
+set num_threads=1
+op
+setplot const
+let vref_dc = op1.v(vref)
+let band = 0.01 * vref_dc
+
+* Lengthen the run fourfold until VREF stays in the band for its second half.
+* Cap the step at a thousandth of the run, as coarser steps ring and fake an overshoot.
+let stop = 100u
+let settled = 0
+while stop le 1.7
+  let step = stop / 1000
+  tran $&step $&stop 0
+  let error = abs(v(vref) - vref_dc) - band
+  let outside = error gt 0
+  let last = length(outside) - 1
+  let last_out = vecmax(outside * vector(length(outside)))
+  if last_out lt last
+    if time[$&last_out] lt stop / 2
+      let settled = 1
+      break
+    end
+  end
+  let stop = stop * 4
+end
+
+if settled
+  let next_in = last_out + 1
+  let t_out = time[$&last_out]
+  let t_in = time[$&next_in]
+  let error_out = error[$&last_out]
+  let error_in = error[$&next_in]
+  let t_settle_us = (t_out + (t_in - t_out) * error_out / (error_out - error_in)) * 1e6
+  print vref_dc stop t_settle_us
+else
+  echo "VREF left the 1% band in the second half of every run up to 1.64 s"
+end
+.endc
+.end

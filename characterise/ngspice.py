@@ -1,0 +1,116 @@
+"""Batch ngspice runner for characterisation studies."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+DONE = "characterise: control finished"
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+ERRORS = (
+    "could not find a valid modelname",
+    "could not find include file",
+    "unable to find definition of model",
+    "unknown subckt",
+    "timestep too small",
+    "simulation(s) aborted",
+)
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def model_library(corner):
+    if corner not in CORNERS:
+        raise SimulationError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    return f'.lib "{path}" {corner}'
+
+
+def deck_text(circuit, control, corner="tt", temp=27, seed=1, options=(), params=None, includes=()):
+    lines = [f"* characterise run at {corner}, {temp} C, seed {seed}", model_library(corner)]
+    lines.append(" ".join([".option", f"seed={int(seed)}", *options]))
+    lines.append(f".temp {temp}")
+    for name, value in (params or {}).items():
+        lines.append(f".param {name}={value}")
+    for path in includes:
+        lines.append(f'.include "{Path(path).resolve()}"')
+    lines.append(circuit.strip())
+    lines.append(".control")
+    lines.append("set num_threads=1")
+    lines.extend(command.strip() for command in control)
+    lines.append(f"echo {DONE}")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def parse(text):
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            name = match.group(1).lower().rsplit(".", 1)[-1]
+            values[name] = float(match.group(2))
+    return values
+
+
+def errors(text):
+    found = []
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    for number, line in enumerate(lines):
+        lowered = line.lower()
+        if lowered.startswith("error") or any(marker in lowered for marker in ERRORS):
+            found.append(line)
+
+            # Keep the two lines after an "Error on line N:", which name the cause.
+            if line.endswith(":"):
+                found.extend(lines[number + 1 : number + 3])
+    return list(dict.fromkeys(found))
+
+
+def fresh_folder(folder):
+    folder = Path(folder)
+    if "build" not in folder.resolve().parts:
+        raise SimulationError(f"run folder {folder} must lie under a build folder")
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
+
+
+def run(circuit, control, folder, measures=(), timeout=1800, **deck):
+    """Run one deck in its own folder and return its "name = value" figures."""
+    folder = fresh_folder(folder)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / "run.sp").write_text(deck_text(circuit, control, **deck))
+    command = ["ngspice", "-b", "run.sp"]
+    try:
+        result = subprocess.run(
+            command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=timeout
+        )
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice ran past {timeout} s on {folder / 'run.sp'}") from None
+    text = result.stdout + result.stderr
+    (folder / "run.log").write_text(text)
+
+    found = errors(text)
+    if result.returncode != 0 or found or DONE not in result.stdout:
+        detail = "\n".join(found[:8]) or "\n".join(text.strip().splitlines()[-5:]) or "no message"
+        raise SimulationError(f"ngspice failed on {folder / 'run.sp'} (exit {result.returncode}): {detail}")
+
+    values = parse(result.stdout)
+    missing = [name for name in measures if name.lower() not in values]
+    if missing:
+        said = [line.strip() for line in text.splitlines() if any(name.lower() in line.lower() for name in missing)]
+        detail = "\n".join(said[:8]) or "the deck printed no such name"
+        raise SimulationError(f"ngspice gave no {', '.join(missing)} in {folder / 'run.log'}: {detail}")
+    return values

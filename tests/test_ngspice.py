@@ -1,0 +1,55 @@
+"""Runner for characterisation studies: parsing and failures."""
+
+import pytest
+
+from characterise import ngspice
+
+DIVIDER = """
+vin in 0 1
+r1 in mid 1k
+r2 mid 0 1k
+xdiode mid mid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+"""
+
+
+def test_good_run_is_parsed(tmp_path):
+    control = ["op", "let vmid = v(mid)", "let iin_ua = -i(vin) * 1e6", "print vmid iin_ua"]
+    values = ngspice.run(DIVIDER, control, tmp_path / "build" / "good", measures=["vmid", "iin_ua"], seed=3)
+    assert 0.45 < values["vmid"] < 0.5
+    assert values["iin_ua"] == pytest.approx((1 - values["vmid"]) / 1e3 * 1e6, rel=1e-4)
+
+    deck = (tmp_path / "build" / "good" / "run.sp").read_text()
+    assert "seed=3" in deck
+    assert "set num_threads=1" in deck
+    assert "combined/sky130.lib.spice" in deck
+
+
+def test_simulation_error_raises(tmp_path):
+    circuit = "vin in 0 1\nv2 in 0 2\nr1 in 0 1k\n"
+    with pytest.raises(ngspice.SimulationError, match="(?i)timestep too small|singular"):
+        ngspice.run(circuit, ["op", "let vin = v(in)", "print vin"], tmp_path / "build" / "error")
+
+
+def test_missing_model_raises(tmp_path):
+    circuit = "vin in 0 1\nxnative in in 0 0 sky130_fd_pr__nfet_03v3_nvt w=1 l=5\n"
+    with pytest.raises(ngspice.SimulationError, match="could not find a valid modelname"):
+        ngspice.run(circuit, ["op", "let iin = i(vin)", "print iin"], tmp_path / "build" / "model")
+
+
+def test_missing_include_raises(tmp_path):
+    missing = tmp_path / "build" / "absent.spice"
+    with pytest.raises(ngspice.SimulationError, match="(?i)could not find include file"):
+        ngspice.run(DIVIDER, ["op"], tmp_path / "build" / "include", includes=[missing])
+
+
+def test_failed_measurement_raises(tmp_path):
+    circuit = "vin in 0 pwl(0 0 1u 1)\nr1 in 0 1k\n"
+    control = ["tran 10n 1u", "meas tran t_cross when v(in)=2 rise=1", "print t_cross"]
+    with pytest.raises(ngspice.SimulationError, match="t_cross"):
+        ngspice.run(circuit, control, tmp_path / "build" / "measure", measures=["t_cross"])
+
+
+def test_unprinted_measurement_raises(tmp_path):
+    control = ["op", "let vmid = v(mid)", "print vmid"]
+    with pytest.raises(ngspice.SimulationError, match="vout"):
+        ngspice.run(DIVIDER, control, tmp_path / "build" / "unprinted", measures=["vmid", "vout"])
