@@ -85,20 +85,16 @@ def fresh_folder(folder):
     return folder
 
 
-def run(circuit, control, folder, measures=(), timeout=1800, **deck):
+def run(circuit, control, folder, measures=(), **deck):
     """Run one deck in its own folder and return its "name = value" figures."""
     folder = fresh_folder(folder)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     (folder / "run.sp").write_text(deck_text(circuit, control, **deck))
     command = ["ngspice", "-b", "run.sp"]
     try:
-        result = subprocess.run(
-            command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=timeout
-        )
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice ran past {timeout} s on {folder / 'run.sp'}") from None
     text = result.stdout + result.stderr
     (folder / "run.log").write_text(text)
 
