@@ -18,8 +18,8 @@ Findings of the design review
    * - F1
      - At ss, -40 C and 1.2 V the bare core charges 2 pF far slower than 100 us, and switched copies of the core cannot close the gap because each copy brings its capacitance with its conductance.
      - serious
-     - No boost is built. The start-up buffer of the plan is the assist, and it is not built yet, so the bare core stands in the layout.
-     - Open items lvref:spec:startup_vdd and lvref:spec:startup_en, with the bare core's figures from the sign-off run.
+     - No boost is built. The start-up buffer of the plan is the assist, and it is not built yet, so the bare core stands in the layout. In the sign-off run of the first layout the bare core settled in 75 ms at ss_cold, 0.5 ms at tt and 33 us at ff_hot.
+     - Open items lvref:spec:startup_vdd and lvref:spec:startup_en.
    * - F2
      - Under mismatch the step at hand-over leaves the 1% band, and signoff judges the start-up rows without mismatch.
      - serious
@@ -34,7 +34,7 @@ Findings of the design review
      - ngspice's default gmin of 1e-12 S steals a large part of the core current at -40 C and shifts VREF.
      - serious
      - Every simulation sets gmin to 1e-15, the sign-off through the configuration's spice options and our own runs through the ngspice runner.
-     - tests/test_gmin.py, which compares VREF at ss and -40 C between gmin of 1e-15 and 1e-16.
+     - tests/test_gmin.py, which compares VREF at ss and -40 C between gmin of 1e-15 and 1e-16. With the provisional sizes the two values were 0.1740236 V and 0.1740444 V in the test's first run, 21 uV apart. The sign-off run gave 0.17403 V at ss_cold on the extracted netlist, which agrees with the test's schematic value.
    * - F5
      - Equation (6) is a square-law result and predicts about twice the simulated VREF in weak inversion.
      - serious
@@ -59,7 +59,7 @@ Findings of the design review
 Cases of the second review
 --------------------------
 
-The second review found five cases by reading the plan and the specification. None of the parts they concern is built yet, so each case is written here as a rule for that part and stays open under the item named.
+The second review found five cases by reading the plan and the specification. None of the parts they concern is built yet, so nothing could be simulated for them. Each case is written here as a rule for that part and stays open under the item named. The premise of S4 holds for the first layout: the supply current in the sign-off run went from 0.0011 nA at ss_cold and -40 C to 4.9 nA at ff_hot and 85 C, a spread of about 4,500 times.
 
 .. list-table::
    :header-rows: 1
