@@ -70,7 +70,7 @@ The second review found five cases by reading the plan and the specification. No
      - Rule for the part
      - Open item
    * - S1
-     - The one-shot window follows R and C, but the core's settling follows the transistors. At ss and -40 C with R and C low the window is about 40% shorter than at the locked ss_cold corner, and VREF then takes about 285 us.
+     - The one-shot window follows R and C, but the core's settling follows the transistors. By the review's figures, at ss and -40 C with R and C low the window is about 40% shorter than at the locked ss_cold corner, and VREF then takes about 285 us.
      - Size the window at ss and -40 C with R and C low, and run both start-up benches there as a required study case of our own beside the locked corners.
      - lvref:spec:startup_vdd, lvref:spec:startup_en
    * - S2
