@@ -28,8 +28,8 @@ Findings of the design review
    * - F3
      - With the L ratio chosen near 0.5 the far sweep end moves the TC by too little, and the lratio_far_end fault goes uncaught.
      - serious
-     - W1/W2 must put the zero of the TC at an L ratio of 0.55 or more. The characterisation that picks the sizes is not written yet, so the provisional L ratio of 0.75 stands.
-     - Open items lvref:faults:lratio_far_end and missing:lratio_sweep.
+     - W1/W2 must put the zero of the TC at an L ratio of 0.55 or more. The characterisation that picks the sizes is not written yet, so the provisional L ratio of 0.75 stands. With it the far end is 0.25, and a schematic run of the temp bench at that end gave 389 ppm/C at tt against 101 ppm/C at 0.75.
+     - The lratio_far_end fault on every CI run, and open item missing:lratio_sweep.
    * - F4
      - ngspice's default gmin of 1e-12 S steals a large part of the core current at -40 C and shifts VREF.
      - serious
