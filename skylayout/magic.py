@@ -46,10 +46,7 @@ class Script:
             if direction is not None:
                 self.add(f"port class {direction}")
 
-    def write(self, gds_path=None, mag_folder=None, lef_path=None):
-        if mag_folder is not None:
-            self.add(f"select top cell")
-            self.add(f"save {Path(mag_folder) / self.top}")
+    def write(self, gds_path=None, lef_path=None):
         if gds_path is not None:
             self.add(f"gds write {gds_path}")
         if lef_path is not None:
@@ -76,7 +73,7 @@ def magicrc():
     return path
 
 
-def run(script, folder, name="layout", limit_lines=200000):
+def run(script, folder, name="layout"):
     """Run a Script or Tcl text in Magic; a Tcl error or a missing end marker raises MagicError."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

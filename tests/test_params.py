@@ -6,6 +6,15 @@ from skylayout.params import ParameterError, read_reference
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+PROJECT = ROOT / "params" / "lvref.toml"
+
+
+def variant(tmp_path, name, old, new):
+    text = PROJECT.read_text()
+    assert old in text
+    path = tmp_path / name
+    path.write_text(text.replace(old, new))
+    return path
 
 
 def test_project_file_reads():
@@ -29,8 +38,7 @@ def test_native_unit_past_bin_refused():
 
 
 def test_native_unit_under_bin_refused(tmp_path):
-    path = tmp_path / "short.toml"
-    path.write_text((ROOT / "params" / "lvref.toml").read_text().replace("l = 0.9\n", "l = 0.49\n"))
+    path = variant(tmp_path, "short.toml", "l = 0.9\n", "l = 0.49\n")
     with pytest.raises(ParameterError, match="outside the model bins"):
         read_reference(path)
 
@@ -59,16 +67,12 @@ def test_missing_section_fails(tmp_path):
 
 
 def test_wrong_device_for_role_fails(tmp_path):
-    text = (ROOT / "params" / "lvref.toml").read_text()
-    path = tmp_path / "swapped.toml"
-    path.write_text(text.replace('device = "nfet_03v3_nvt"', 'device = "pfet_01v8"'))
+    path = variant(tmp_path, "swapped.toml", 'device = "nfet_03v3_nvt"', 'device = "pfet_01v8"')
     with pytest.raises(ParameterError, match=r"\[m1\] device"):
         read_reference(path)
 
 
 def test_non_numeric_size_fails(tmp_path):
-    text = (ROOT / "params" / "lvref.toml").read_text()
-    path = tmp_path / "text_width.toml"
-    path.write_text(text.replace("w = 2.0", 'w = "wide"'))
+    path = variant(tmp_path, "text_width.toml", "w = 2.0", 'w = "wide"')
     with pytest.raises(ParameterError, match="needs numbers"):
         read_reference(path)
