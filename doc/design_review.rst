@@ -89,3 +89,27 @@ The second review found five cases by reading the plan and the specification. No
      - The primitives' offset and ratio figures are signed, so a large negative error passes a lone maximum.
      - Every primitives figure is printed as a magnitude, and each measurement is tested with an error of either sign just past its limit.
      - primitives:spec:*
+
+Fault draw of the first review
+------------------------------
+
+The first review drew ten faults at random (seed 20261225), applied each to a copy of main and ran ``signoff run signoff/lvref.toml`` on each. Nine were counted as caught and one went through. The record of that draw names three of the ten faults, and the other seven appear in it only within the count of nine caught, so they are not listed here. We did not repeat the draw.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Drawn fault
+     - What caught it in the draw
+     - What catches it now
+   * - Header removed, top of the M1 stack tied to VDD
+     - Nothing binding. The supply current with EN low read 6.1 nA at ss_cold and 616 nA at ff_hot, and only the stretch leakage row noticed. This was the survivor.
+     - Our row disable_current (at most 10 nA with EN low, at every corner) and the planted fault header_removed. In our sign-off run of that patch the row read 6.08 nA at ss_cold and 616 nA at ff_hot, and failed at tt and ff_hot.
+   * - Pull-down removed
+     - No specification row. It was counted as caught only because the vref_shorted patch no longer applied.
+     - Our row disable_vref (VREF at most 10 mV, 10 us after EN falls, at every corner) and the planted fault pulldown_removed. In our sign-off run of that patch VREF read 174 mV to 186 mV at that time, at all three corners.
+   * - One via removed in the layout
+     - The start-up row, through a false settle time of -13414 us at tt. signoff fails a figure that meets a lone maximum only by being negative, but a small positive figure made the same way would have passed.
+     - Both start-up decks print no settle time when VREF never leaves the 1% band or is still outside it at the end of the longest run, so the row fails for want of a figure. tests/test_startup_decks.py checks this on a stand-in waveform. The record does not say which via was removed, so we did not rebuild this fault.
+
+Without a fault, ``signoff sim signoff/lvref.toml disable`` at each locked corner read VREF at most 0.00087 mV (at ss_cold) and the supply current at most 0.0067 nA (at ff_hot). As a second simulation of the current, the off bench's operating point with EN low gave 0.00036 nA at tt and 0.0067 nA at ff_hot, within 2% of the disable bench's settled transient, and 3.4e-6 nA against 3.7e-6 nA at ss_cold.

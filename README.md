@@ -17,7 +17,7 @@ make             # builds the views and runs the sign-off
 make test        # runs the tests and the sign-off, then prints the open items
 ```
 
-`.ci/run` creates `.venv` (numpy, scipy, pytest, gdstk, matplotlib, klayout) and `.venv-hdl21` (hdl21, sky130-hdl21). The netlist generator runs in `.venv-hdl21` and everything else in `.venv`.
+The set-up needs `python3` to be Python 3.11 or 3.12. hdl21 7.0.0 and sky130-hdl21 7.0.0 take nothing newer than 3.12, and the pinned numpy takes nothing older than 3.11, so `.ci/run` checks the interpreter first and stops with a message on any other version. It creates `.venv` (numpy, scipy, pytest, gdstk, matplotlib, klayout) from requirements.txt and `.venv-hdl21` (hdl21, sky130-hdl21) from requirements-hdl21.txt, both with exact versions. The netlist generator runs in `.venv-hdl21` and everything else in `.venv`.
 
 ## Tools the project needs
 
