@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)
 LAYOUT_SOURCES := $(wildcard skylayout/*.py) generators/lvref_layout.py params/lvref.toml
 NETLIST_SOURCES := skylayout/params.py generators/lvref_netlist.py params/lvref.toml
 
-.PHONY: all views signoff test pending clean
+.PHONY: all views characterise comparison signoff test pending clean
 
 all: signoff
 
@@ -18,6 +18,13 @@ build/netlist/lvref.spice: $(NETLIST_SOURCES)
 build/gds/lvref.gds build/lef/lvref.lef &: $(LAYOUT_SOURCES)
 	$(PYTHON) generators/lvref_layout.py params/lvref.toml build/gds/lvref.gds build/lef/lvref.lef
 
+# pair study, L-ratio sweep, equation check and comparison, written to doc/
+characterise:
+	$(PYTHON) characterise/study.py characterise
+
+comparison:
+	$(PYTHON) characterise/study.py comparison --output build/comparison.md
+
 signoff: views
 	signoff run signoff/lvref.toml
 
@@ -27,8 +34,10 @@ pending:
 
 test: views
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) comparison
 	$(MAKE) signoff
 	$(MAKE) pending
+	@cat build/comparison.md
 
 clean:
 	rm -rf build

@@ -4,10 +4,11 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 DONE = "characterise: control finished"
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
+CORNERS = ("tt", "ss", "ff", "sf", "fs", "tt_mm", "ss_mm", "ff_mm", "sf_mm", "fs_mm")
 ERRORS = (
     "could not find a valid modelname",
     "could not find include file",
@@ -24,13 +25,31 @@ class SimulationError(RuntimeError):
 
 
 def model_library(corner):
+    """The kit's library section for a corner, with its includes made absolute."""
     if corner not in CORNERS:
         raise SimulationError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SimulationError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    return f'.lib "{path}" {corner}'
+    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read the model library {library} ({error.strerror})") from None
+
+    # Expand the section by hand, because ngspice takes about 4 s to find it through .lib.
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".lib", corner]:
+            inside = True
+        elif inside and words[:1] == [".endl"]:
+            return "\n".join(lines)
+        elif inside and words[:1] == [".include"]:
+            lines.append(f'.include "{library.parent / words[1].strip(chr(34))}"')
+        elif inside and words[:1] == [".param"]:
+            lines.append(line.strip())
+    raise SimulationError(f"{library} has no complete section {corner}")
 
 
 def deck_text(circuit, control, corner="tt", temp=27, seed=1, options=(), params=None, includes=()):
@@ -110,3 +129,14 @@ def run(circuit, control, folder, measures=(), **deck):
         detail = "\n".join(said[:8]) or "the deck printed no such name"
         raise SimulationError(f"ngspice gave no {', '.join(missing)} in {folder / 'run.log'}: {detail}")
     return values
+
+
+def run_all(jobs, workers=None):
+    """Run many decks, one ngspice process per worker, and return their figures in order."""
+    folders = [Path(job["folder"]).resolve() for job in jobs]
+    if len(set(folders)) != len(folders):
+        raise SimulationError("two runs share a run folder")
+    workers = workers or len(os.sched_getaffinity(0))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run, **job) for job in jobs]
+        return [future.result() for future in futures]

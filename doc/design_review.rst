@@ -18,7 +18,7 @@ Findings of the design review
    * - F1
      - At ss, -40 C and 1.2 V the bare core charges 2 pF far slower than 100 us, and switched copies of the core cannot close the gap because each copy brings its capacitance with its conductance.
      - serious
-     - No boost is built. The start-up buffer of the plan is the assist, and it is not built yet, so the bare core stands in the layout. In the sign-off run of the first layout the bare core settled in 75 ms at ss_cold, 0.5 ms at tt and 33 us at ff_hot.
+     - No boost is built. The start-up buffer of the plan is the assist, and it is not built yet, so the bare core stands in the layout. In the sign-off run of the first layout the bare core settled in 75 ms at ss_cold, 0.5 ms at tt and 33 us at ff_hot. With the pair and sizes of the pair study it settles in 16 ms at ss_cold, 151 us at tt and 13 us at ff_hot (sign-off run of the pair-study landing).
      - Open items lvref:spec:startup_vdd and lvref:spec:startup_en.
    * - F2
      - Under mismatch the step at hand-over leaves the 1% band, and signoff judges the start-up rows without mismatch.
@@ -28,18 +28,18 @@ Findings of the design review
    * - F3
      - With the L ratio chosen near 0.5 the far sweep end moves the TC by too little, and the lratio_far_end fault goes uncaught.
      - serious
-     - W1/W2 must put the zero of the TC at an L ratio of 0.55 or more. The characterisation that picks the sizes is not written yet, so the provisional L ratio of 0.75 stands. With it the far end is 0.25, and a schematic run of the temp bench at that end gave 389 ppm/C at tt against 101 ppm/C at 0.75.
-     - The lratio_far_end fault on every CI run, and open item missing:lratio_sweep.
+     - The pair study scales M2's width until the TC at tt changes sign at an L ratio of 0.601, and then trims the L ratio to 0.58, where the worst corner's box TC is least. The far end is 0.25. There the study's sweep gave 279 ppm/C to 306 ppm/C over the three corners, and the fault's sign-off run failed spec:tc at all three.
+     - The lratio_far_end fault on every CI run, and the TC at both sweep ends for every corner in the lvref pair study (``make characterise``).
    * - F4
      - ngspice's default gmin of 1e-12 S steals a large part of the core current at -40 C and shifts VREF.
      - serious
      - Every simulation sets gmin to 1e-15, the sign-off through the configuration's spice options and our own runs through the ngspice runner.
-     - tests/test_gmin.py, which compares VREF at ss and -40 C between gmin of 1e-15 and 1e-16. With the provisional sizes the two values were 0.1740236 V and 0.1740444 V in the test's first run, 21 uV apart. The sign-off run gave 0.17403 V at ss_cold on the extracted netlist, which agrees with the test's schematic value.
+     - tests/test_gmin.py, which compares VREF at ss and -40 C between gmin of 1e-15 and 1e-16. With the sizes of the pair study the two values were 0.1407872 V and 0.1407900 V, 2.8 uV apart. The sign-off run gave 0.14079 V at ss_cold on the extracted netlist, which agrees with the test's schematic value.
    * - F5
      - Equation (6) is a square-law result and predicts about twice the simulated VREF in weak inversion.
      - serious
-     - The comparison stays and its miss will be listed. The weak-inversion form is the prediction that must agree within 30%.
-     - Open item missing:eq6_check.
+     - The comparison stays as a listed miss. At the chosen sizes the lvref pair study found that (6) gives 1.97 to 2.74 times the ngspice VREF over the three corners, with the Cox and mobility ratios kept. The weak-inversion form gave 0.86 to 0.92 times it.
+     - tests/test_equation_check.py, where the weak-inversion cases must hold within 30% and the three cases of (6) are listed misses (xfail). The lvref pair study prints both predictions beside ngspice.
    * - F6
      - Rings drawn by the kit generators around each device hide a removed guard ring and break the common-centroid pitch.
      - minor

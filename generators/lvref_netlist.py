@@ -1,5 +1,6 @@
 """lvref schematic netlist from the parameter file (run in .venv-hdl21)."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -23,7 +24,7 @@ def transistor(device):
     return MODULES[device.device](params)
 
 
-def build(reference):
+def build(reference, form="low_voltage"):
     @h.module
     class lvref:
         VDD, VSS, EN, VREF = h.Ports(4)
@@ -40,14 +41,16 @@ def build(reference):
     module.add(transistor(reference.header)(d=module.TOP, g=module.ENB, s=module.VDD, b=module.VDD), name="MHEAD")
     module.add(transistor(reference.pulldown)(d=module.VREF, g=module.ENB, s=module.VSS, b=module.VSS), name="MPD")
 
-    # M1 native stack, gate on VSS, top unit first
+    # M1 stack, top unit first
+    # The conventional form of the reference paper, kept for the study, ties M1's gate to its source.
+    gate = module.VREF if form == "conventional" else module.VSS
     nodes = [module.TOP]
     for index in range(1, reference.m1.units):
         nodes.append(module.add(h.Signal(name=f"S{index}")))
     nodes.append(module.VREF)
     for index in range(reference.m1.units):
         module.add(
-            transistor(reference.m1)(d=nodes[index], g=module.VSS, s=nodes[index + 1], b=module.VSS),
+            transistor(reference.m1)(d=nodes[index], g=gate, s=nodes[index + 1], b=module.VSS),
             name=f"M1_{index + 1}",
         )
 
@@ -61,10 +64,15 @@ def build(reference):
 
 
 def main():
-    params, output = sys.argv[1], Path(sys.argv[2])
-    module = build(read_reference(params))
-    output.parent.mkdir(parents=True, exist_ok=True)
-    with open(output, "w") as stream:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("params")
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--form", choices=("low_voltage", "conventional"), default="low_voltage")
+    arguments = parser.parse_args()
+
+    module = build(read_reference(arguments.params), arguments.form)
+    arguments.output.parent.mkdir(parents=True, exist_ok=True)
+    with open(arguments.output, "w") as stream:
         h.netlist(module, stream, fmt="spice")
 
 

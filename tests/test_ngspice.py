@@ -21,7 +21,8 @@ def test_good_run_is_parsed(tmp_path):
     deck = (tmp_path / "build" / "good" / "run.sp").read_text()
     assert "seed=3" in deck
     assert "set num_threads=1" in deck
-    assert "combined/sky130.lib.spice" in deck
+    assert "combined/continuous/parameters_fet_tt.spice" in deck
+    assert "MC_MM_SWITCH=0" in deck
 
 
 def test_simulation_error_raises(tmp_path):
@@ -53,3 +54,53 @@ def test_unprinted_measurement_raises(tmp_path):
     control = ["op", "let vmid = v(mid)", "print vmid"]
     with pytest.raises(ngspice.SimulationError, match="vout"):
         ngspice.run(DIVIDER, control, tmp_path / "build" / "unprinted", measures=["vmid", "vout"])
+
+
+def test_mismatch_section_switches_mismatch_on():
+    assert ".param MC_MM_SWITCH=1" in ngspice.model_library("ss_mm")
+    assert "parameters_fet_ss.spice" in ngspice.model_library("ss_mm")
+
+
+def test_unknown_corner_raises():
+    with pytest.raises(ngspice.SimulationError, match="nokit"):
+        ngspice.model_library("nokit")
+
+
+def test_library_without_section_raises(tmp_path, monkeypatch):
+    library = tmp_path / "sky130A" / "libs.tech" / "combined"
+    library.mkdir(parents=True)
+    (library / "sky130.lib.spice").write_text(".lib tt\n.include continuous/models_fet.spice\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(ngspice.SimulationError, match="no complete section tt"):
+        ngspice.model_library("tt")
+
+
+def test_missing_pdk_root_raises(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(ngspice.SimulationError, match="PDK_ROOT"):
+        ngspice.model_library("tt")
+
+
+def test_runs_keep_their_order_and_folders(tmp_path):
+    control = ["op", "let vin = v(in)", "print vin"]
+    jobs = [
+        {"circuit": f"vin in 0 {volts}\nr1 in 0 1k\n", "control": control, "folder": tmp_path / "build" / f"run{index}"}
+        for index, volts in enumerate((0.3, 0.1, 0.2))
+    ]
+    values = ngspice.run_all(jobs, workers=2)
+    assert [value["vin"] for value in values] == [0.3, 0.1, 0.2]
+    assert all((job["folder"] / "run.log").exists() for job in jobs)
+
+
+def test_shared_run_folder_raises(tmp_path):
+    job = {"circuit": "vin in 0 1\nr1 in 0 1k\n", "control": ["op"], "folder": tmp_path / "build" / "same"}
+    with pytest.raises(ngspice.SimulationError, match="share a run folder"):
+        ngspice.run_all([job, dict(job)])
+
+
+def test_failed_run_among_many_raises(tmp_path):
+    good = {"circuit": "vin in 0 1\nr1 in 0 1k\n", "control": ["op", "let vin = v(in)", "print vin"]}
+    bad = {"circuit": "vin in 0 1\nxbad in 0 0 0 sky130_fd_pr__nfet_03v3_nvt w=1 l=5\n", "control": ["op"]}
+    jobs = [dict(good, folder=tmp_path / "build" / "good"), dict(bad, folder=tmp_path / "build" / "bad")]
+    with pytest.raises(ngspice.SimulationError, match="could not find a valid modelname"):
+        ngspice.run_all(jobs, workers=2)

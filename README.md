@@ -1,6 +1,6 @@
 # Blerin
 
-Blerin is a Python library of SKY130 layout primitives, `skylayout`, and the first block built with it, `lvref`. The block is the low-voltage form of the two-transistor work-function reference. A native nfet_03v3_nvt stack (M1) with its gate on ground feeds a diode-connected nfet_01v8 (M2), and the two thresholds set VREF. An enable inverter drives a pfet header and an nfet pull-down that turn the core off. The plan for the block, its layout and its sign-off lives in the project's architecture document.
+Blerin is a Python library of SKY130 layout primitives, `skylayout`, and the first block built with it, `lvref`. The block is the low-voltage form of the two-transistor work-function reference. A native nfet_03v3_nvt stack (M1) with its gate on ground feeds a diode-connected nfet_01v8_lvt (M2), and the two thresholds set VREF. The lvref pair study chose that pair and its sizes. An enable inverter drives a pfet header and an nfet pull-down that turn the core off. The plan for the block, its layout and its sign-off lives in the project's architecture document.
 
 | Port | Function |
 |---|---|
@@ -12,9 +12,10 @@ Blerin is a Python library of SKY130 layout primitives, `skylayout`, and the fir
 ## Set-up on a fresh machine
 
 ```
-bash .ci/run     # installs the Debian packages and both virtual environments, then runs make test
-make             # builds the views and runs the sign-off
-make test        # runs the tests and the sign-off, then prints the open items
+bash .ci/run       # installs the Debian packages and both virtual environments, then runs make test
+make               # builds the views and runs the sign-off
+make test          # runs the tests, the short comparison and the sign-off, then prints the open items and the comparison
+make characterise  # the pair study, the L-ratio sweep and the equation check, about a minute on eight cores
 ```
 
 The set-up needs `python3` to be Python 3.11 or 3.12. hdl21 7.0.0 and sky130-hdl21 7.0.0 take nothing newer than 3.12, and the pinned numpy takes nothing older than 3.11, so `.ci/run` checks the interpreter first and stops with a message on any other version. It creates `.venv` (numpy, scipy, pytest, gdstk, matplotlib, klayout) from requirements.txt and `.venv-hdl21` (hdl21, sky130-hdl21) from requirements-hdl21.txt, both with exact versions. The netlist generator runs in `.venv-hdl21` and everything else in `.venv`.
@@ -42,6 +43,9 @@ Only the last line of `signoff run`, SIGNOFF PASS, signs a design off. SIGNOFF O
 | signoff | sign-off configurations, the locked limits files and the open items |
 | tests | pytest tests, their input cases and the planted faults |
 | views | hand-over views, now the LEF abstract |
-| doc | the design review table and design notes |
+| characterise | the ngspice runner, the design equations and the lvref pair study |
+| doc | the design review table, the design note, and the study's report and plot |
+
+`make characterise` writes the lvref pair study to doc/lvref_study.md and its plot to doc/lvref_tc_lratio.png. It does not touch params/lvref.toml. The study prints the sizes it chose, and we copy them into the parameter file by hand. `make comparison` prints the conventional against low-voltage table at tt, and `make test` runs it on every CI run without gating on it.
 
 `make views` writes build/netlist/lvref.spice, build/gds/lvref.gds and build/lef/lvref.lef from a clean clone. Nothing under build/ is committed. The LEF abstract is also kept under views/, and the sign-off checks that the committed copy equals the one just built, so a layout change needs `cp build/lef/lvref.lef views/lvref.lef`.
