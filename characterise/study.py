@@ -307,6 +307,7 @@ def place_zero(runner, pair):
             return point.at_ratio(zero), history
         estimate = zero or fitted_zero(RATIOS, tcs)
         if estimate is None:
+            history.append({"m2_w": point.m2.w, "zero": None, "rising": True})
             break
         width = float(f"{point.m2.w * estimate / TARGET_ZERO:.3g}")
         if not WIDTH_RANGE[0] <= width <= WIDTH_RANGE[1]:
@@ -532,7 +533,7 @@ def run_stamp():
     commit = git("rev-parse", "--short", "HEAD") or "no commit"
     changed = " with uncommitted changes" if git("status", "--porcelain", "--", "characterise", "generators", "params") else ""
     version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
-    version = next((line.strip("* ").strip() for line in version.splitlines() if "ngspice-" in line), "ngspice")
+    version = next((line.strip("* ").split(" :")[0] for line in version.splitlines() if "ngspice-" in line), "ngspice")
     return f"`make characterise` at commit {commit}{changed}, {version}"
 
 
@@ -545,6 +546,8 @@ def size_text(point):
 
 
 def placement_text(step):
+    if step.get("rising"):
+        return "the TC does not fall as the L ratio grows, so no width places a zero"
     if step.get("outside"):
         return f"the zero would need {step['m2_w']:.3g} um, outside {WIDTH_RANGE[0]} to {WIDTH_RANGE[1]} um"
     if step["zero"] is None:
