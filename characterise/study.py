@@ -11,6 +11,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from characterise import equations, ngspice
+from skylayout.params import Device, read_reference
 
 ROOT = Path(__file__).resolve().parents[1]
 HDL21_PYTHON = os.environ.get("HDL21_PYTHON", str(ROOT / ".venv-hdl21" / "bin" / "python"))
@@ -34,23 +35,13 @@ M1_START = {"units": 4, "w": 2.0, "l": 0.9}
 M2_START = {"units": 8, "w": 5.0}
 TARGET_ZERO = 0.6
 LEAST_ZERO = 0.55
+
+# Keep M2 units under 12 um wide, beyond which the middle of the core lies more than 15 um from a tap (LU.2).
 WIDTH_RANGE = (0.42, 12.0)
 PLACEMENTS = 3
 TRIM_RATIOS = tuple(round(LEAST_ZERO + 0.01 * step, 2) for step in range(16))
 MODEL = re.compile(r"^\s*model\s+xdut\.(xm1_\d+|xm2_1):")
 CARD = re.compile(r"^\s*(toxe|u0)\s+([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)\s*$")
-
-
-@dataclass(frozen=True)
-class Device:
-    device: str
-    units: int
-    w: float
-    l: float
-
-    @property
-    def total_l(self):
-        return self.units * self.l
 
 
 @dataclass(frozen=True)
@@ -172,8 +163,8 @@ class StudyError(RuntimeError):
 
 
 def start_point(pair, form="low_voltage"):
-    m1 = Device(pair[0], M1_START["units"], M1_START["w"], M1_START["l"])
-    m2 = Device(pair[1], M2_START["units"], M2_START["w"], 1.0)
+    m1 = Device("m1", pair[0], M1_START["w"], M1_START["l"], M1_START["units"])
+    m2 = Device("m2", pair[1], M2_START["w"], 1.0, M2_START["units"])
     return Point(m1, m2, form).at_ratio(TARGET_ZERO)
 
 
@@ -260,10 +251,8 @@ class Runner:
         return self.netlists[point]
 
     def prepare(self, points):
-        todo = [point for point in dict.fromkeys(points) if point not in self.netlists]
         with ThreadPoolExecutor(max_workers=self.workers or len(os.sched_getaffinity(0))) as pool:
-            paths = pool.map(lambda point: netlist(point, self.folder / "netlists" / point.name, self.base), todo)
-            self.netlists.update(zip(todo, paths))
+            list(pool.map(self.netlist, dict.fromkeys(points)))
 
     def job(self, point, corner, kind, control, seed=1, process=None, extra=""):
         process_name, vdd, temp = CORNERS[corner]
@@ -495,12 +484,8 @@ def comparison_table(rows, samples=SAMPLES):
 
 
 def point_from_parameters(path=ROOT / "params" / "lvref.toml"):
-    data = base_parameters(path)
-    devices = [
-        Device(data[role]["device"], int(data[role].get("units", 1)), float(data[role]["w"]), float(data[role]["l"]))
-        for role in ("m1", "m2")
-    ]
-    return Point(*devices)
+    reference = read_reference(path)
+    return Point(reference.m1, reference.m2)
 
 
 def plot(sweeps, chosen, path):
