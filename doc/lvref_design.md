@@ -23,7 +23,7 @@ The L ratio L1/L2 is 3.6/6.21 = 0.58. The sizes live in params/lvref.toml, which
 
 ## Figures after extraction
 
-These come from `signoff run signoff/lvref.toml` on a clean checkout of commit c8bcdb5, on the extracted layout. The schematic figures of the pair study (`make characterise` at commit a275c8d) agree with them to the fourth digit for VREF and to 0.1 ppm/C for TC.
+These come from `signoff run signoff/lvref.toml` on a clean checkout of commit c8bcdb5, on the extracted layout. The schematic figures of the pair study (`make characterise` at commit 941dc69) agree with them to the fourth digit for VREF and to 0.1 ppm/C for TC.
 
 | Figure | tt, 1.8 V, 27 C | ss_cold, 1.2 V, -40 C | ff_hot, 1.8 V, 85 C | Limit |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ Sigma/mean of VREF over 40 samples at tt is 1.02% on the extracted netlist, agai
 
 ## Choosing the pair
 
-The pair study characterises all four candidate pairs. Each starts from the first layout's geometry, M1 as four 2.0/0.9 um units and M2 as eight units of 5.0 um. The study scales M2's width until the TC at tt changes sign at an L ratio near 0.6, then trims the L ratio between 0.55 and 0.70 to the value where the worst corner's box TC is least. Every figure in this section comes from `make characterise` at commit a275c8d, and the generated report "lvref pair study" beside this note holds the whole table.
+The pair study characterises all four candidate pairs. Each starts from the first layout's geometry, M1 as four 2.0/0.9 um units and M2 as eight units of 5.0 um. The study scales M2's width until the TC at tt changes sign at an L ratio near 0.6, then trims the L ratio between 0.55 and 0.70 to the value where the worst corner's box TC is least. Every figure in this section comes from `make characterise` at commit 941dc69, and the generated report "lvref pair study" beside this note holds the whole table.
 
 | M1 | M2 | M2 unit W | L ratio | lowest VREF | current ss_cold / ff_hot | worst box TC | C/g of the core node, ss_cold | sigma/mean |
 |---|---|---|---|---|---|---|---|---|
@@ -82,7 +82,7 @@ Equation (6) is a square-law result, and both devices sit in weak inversion, so 
 
 ## Conventional against low-voltage form
 
-Both forms have the chosen sizes. The conventional form ties M1's gate to its source. Figures are at tt from `make characterise` at commit a275c8d, and `make test` prints the same table on every CI run.
+Both forms have the chosen sizes. The conventional form ties M1's gate to its source. Figures are at tt from `make characterise` at commit 941dc69, and `make test` prints the same table on every CI run.
 
 | Figure | Conventional | Low-voltage |
 |---|---|---|
