@@ -131,3 +131,23 @@ def test_thermal_voltage():
 def test_absolute_zero_raises(temp_c):
     with pytest.raises(ValueError, match="temp_c"):
         equations.thermal_voltage(temp_c)
+
+
+@pytest.mark.parametrize("value", [0, -1])
+@pytest.mark.parametrize(
+    "function, arguments, name",
+    [
+        (equations.equation7, RATIOS, "l_ratio"),
+        (equations.equation8, RATIOS, "w_ratio"),
+        (equations.specific_current, SPECIFIC, "w"),
+        (equations.specific_current, SPECIFIC, "l"),
+    ],
+)
+def test_zero_or_negative_ratio_or_size_raises(function, arguments, name, value):
+    with pytest.raises(ValueError, match=rf"^{name} "):
+        function(**{**arguments, name: value})
+
+
+def test_n_of_one_is_accepted():
+    assert equations.specific_current(**{**SPECIFIC, "n": 1}) == pytest.approx(2 * 0.04 * 8e-3 * 2 * UT27**2, rel=1e-12)
+    assert equations.weak_inversion(**{**WEAK, "n1": 1, "n2": 1}) == pytest.approx((0.4 + 0.2) / 2, rel=1e-12)

@@ -168,7 +168,7 @@ def test_spread_by_hand():
     assert relative == pytest.approx(0.01 / 0.15)
 
 
-@pytest.mark.parametrize("values", [[], [0.15], [-0.1, 0.05]])
+@pytest.mark.parametrize("values", [[], [0.15], [-0.1, 0.05], [0.15, 0.15, 0.15]])
 def test_spread_of_too_few_or_negative_samples_raises(values):
     with pytest.raises(study.StudyError):
         study.spread(values)
@@ -188,3 +188,15 @@ def test_missing_or_garbled_limits_raise(tmp_path, text):
         path.write_text(text)
     with pytest.raises(study.StudyError):
         study.read_limits(path)
+
+
+def test_miss_names_the_lowest_vref_in_either_order():
+    for values in ((0.09, 0.05), (0.05, 0.09)):
+        figures = good_figures()
+        figures["ss_cold"]["vref"], figures["ff_hot"]["vref"] = values
+        assert study.misses(figures, LIMITS) == ["VREF 0.050 V under 0.1 V"]
+
+
+@pytest.mark.parametrize("tcs, zero", [((40.0, 0.0, -40.0), 0.5), ((40.0, 20.0, 0.0), 0.75), ((0.0, 20.0, 40.0), 0.25)])
+def test_zero_crossing_on_a_sweep_point(tcs, zero):
+    assert study.zero_crossing((0.25, 0.5, 0.75), tcs) == zero
