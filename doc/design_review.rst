@@ -18,7 +18,7 @@ Findings of the design review
    * - F1
      - At ss, -40 C and 1.2 V the bare core charges 2 pF far slower than 100 us, and switched copies of the core cannot close the gap because each copy brings its capacitance with its conductance.
      - serious
-     - No boost is built. The start-up buffer of the plan is the assist, and it is not built yet, so the bare core stands in the layout. In the sign-off run of the first layout the bare core settled in 75 ms at ss_cold, 0.5 ms at tt and 33 us at ff_hot. With the pair and sizes of the pair study it settles in 16 ms at ss_cold, 151 us at tt and 13 us at ff_hot (sign-off run of the pair-study landing).
+     - No boost is built. The start-up buffer of the plan is the assist, and it is not built yet, so the bare core stands in the layout. In the sign-off run of the first layout the bare core settled in 75 ms at ss_cold, 0.5 ms at tt and 33 us at ff_hot. With the pair and sizes of the pair study it settles in 16 ms at ss_cold, 151 us at tt and 13 us at ff_hot, in the sign-off run on a clean checkout of commit c8bcdb5.
      - Open items lvref:spec:startup_vdd and lvref:spec:startup_en.
    * - F2
      - Under mismatch the step at hand-over leaves the 1% band, and signoff judges the start-up rows without mismatch.
@@ -34,7 +34,7 @@ Findings of the design review
      - ngspice's default gmin of 1e-12 S steals a large part of the core current at -40 C and shifts VREF.
      - serious
      - Every simulation sets gmin to 1e-15, the sign-off through the configuration's spice options and our own runs through the ngspice runner.
-     - tests/test_gmin.py, which compares VREF at ss and -40 C between gmin of 1e-15 and 1e-16. With the sizes of the pair study the two values were 0.1407872 V and 0.1407900 V, 2.8 uV apart. The sign-off run gave 0.14079 V at ss_cold on the extracted netlist, which agrees with the test's schematic value.
+     - tests/test_gmin.py, which compares VREF at ss and -40 C between gmin of 1e-15 and 1e-16. With the sizes of the pair study the two values were 0.1407872 V and 0.1407900 V, 2.8 uV apart, in a run of the test with ``pytest -s`` at commit f2ed787. The sign-off run gave 0.14079 V at ss_cold on the extracted netlist, which agrees with the test's schematic value.
    * - F5
      - Equation (6) is a square-law result and predicts about twice the simulated VREF in weak inversion.
      - serious
