@@ -46,7 +46,8 @@ def model_library(corner):
         elif inside and words[:1] == [".endl"]:
             return "\n".join(lines)
         elif inside and words[:1] == [".include"]:
-            lines.append(f'.include "{library.parent / words[1].strip(chr(34))}"')
+            name = words[1].strip('"')
+            lines.append(f'.include "{library.parent / name}"')
         elif inside and words[:1] == [".param"]:
             lines.append(line.strip())
     raise SimulationError(f"{library} has no complete section {corner}")

@@ -24,7 +24,13 @@ def transistor(device):
     return MODULES[device.device](params)
 
 
+FORMS = ("low_voltage", "conventional")
+
+
 def build(reference, form="low_voltage"):
+    if form not in FORMS:
+        raise ValueError(f"form {form!r} is not one of {', '.join(FORMS)}")
+
     @h.module
     class lvref:
         VDD, VSS, EN, VREF = h.Ports(4)
@@ -67,7 +73,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("params")
     parser.add_argument("output", type=Path)
-    parser.add_argument("--form", choices=("low_voltage", "conventional"), default="low_voltage")
+    parser.add_argument("--form", choices=FORMS, default="low_voltage")
     arguments = parser.parse_args()
 
     module = build(read_reference(arguments.params), arguments.form)
