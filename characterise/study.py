@@ -315,10 +315,10 @@ def least_worst(table):
     return ratio, worst[ratio]
 
 
-def trim(runner, point):
-    """Set the L ratio, no lower than the least zero, where the worst corner's box TC is least."""
-    figures = sweep(runner, point, ratios=TRIM_RATIOS)
-    table = {ratio: {corner: figures[ratio, corner]["box_tc"] for corner in CORNERS} for ratio in TRIM_RATIOS}
+def trim(runner, point, ratios=TRIM_RATIOS):
+    """Set the L ratio to the one of the given ratios where the worst corner's box TC is least."""
+    figures = sweep(runner, point, ratios=ratios)
+    table = {ratio: {corner: figures[ratio, corner]["box_tc"] for corner in CORNERS} for ratio in ratios}
     ratio, worst = least_worst(table)
     return point.at_ratio(ratio), worst
 
@@ -462,7 +462,7 @@ def pair_study(runner):
         point, history = place_zero(runner, pair)
         placed = point is not None
         zero = point.l_ratio if placed else None
-        point = trim(runner, point)[0] if placed else start_point(pair)
+        point = trim(runner, point)[0] if placed else trim(runner, start_point(pair), RATIOS)[0]
         figures = characterise(runner, point)
         scored.append(
             {"pair": pair, "placed": placed, "zero": zero, "history": history, "figures": figures, "misses": misses(figures, limits)}
@@ -578,7 +578,7 @@ def report(scored, chosen, sweeps, checks, rows, node, stamp):
         f"Each pair starts from M1 as {M1_START['units']} units of {M1_START['w']}/{M1_START['l']} um and M2 as {M2_START['units']} units of "
         f"{M2_START['w']} um. The study scales M2's width until the TC at tt changes sign near an L ratio of {TARGET_ZERO}. It then trims "
         f"the L ratio between {TRIM_RATIOS[0]} and {TRIM_RATIOS[-1]} in steps of 0.01 to the value whose worst box TC over the three corners "
-        f"is least. A pair whose zero cannot be placed is scored at its starting widths and an L ratio of {TARGET_ZERO}. "
+        f"is least. A pair whose zero cannot be placed keeps its starting widths and is scored at the L ratio of the whole sweep where its worst box TC is least. "
         f"Sigma/mean comes from {SAMPLES} mismatch samples at tt with seeds 1 to {SAMPLES}. C/g is the core node's own capacitance over its "
         "conductance at ss, -40 C and 1.2 V without the 2 pF load, from a 1 Hz AC admittance.",
         "",
