@@ -23,7 +23,7 @@ The L ratio L1/L2 is 3.6/6.21 = 0.58. The sizes live in params/lvref.toml, which
 
 ## Figures after extraction
 
-These come from `signoff run signoff/lvref.toml` on a clean checkout of commit c8bcdb5, on the extracted layout. The schematic figures of the pair study (`make characterise` at commit f2ed787) agree with them to the fourth digit for VREF and to 0.1 ppm/C for TC.
+These come from `signoff run signoff/lvref.toml` on a clean checkout of commit c8bcdb5, on the extracted layout. The schematic figures of the pair study (`make characterise` at commit 6f60329) agree with them to the fourth digit for VREF and to 0.1 ppm/C for TC.
 
 | Figure | tt, 1.8 V, 27 C | ss_cold, 1.2 V, -40 C | ff_hot, 1.8 V, 85 C | Limit |
 |---|---|---|---|---|
@@ -38,16 +38,16 @@ Sigma/mean of VREF over 40 samples at tt is 1.02% on the extracted netlist, agai
 
 ## Choosing the pair
 
-The pair study characterises all four candidate pairs. Each starts from the first layout's geometry, M1 as four 2.0/0.9 um units and M2 as eight units of 5.0 um. The study scales M2's width until the TC at tt changes sign at an L ratio near 0.6, then trims the L ratio between 0.55 and 0.70 to the value where the worst corner's box TC is least. Every figure in this section comes from `make characterise` at commit f2ed787, and the generated report "lvref pair study" beside this note holds the whole table.
+The pair study characterises all four candidate pairs. Each starts from the first layout's geometry, M1 as four 2.0/0.9 um units and M2 as eight units of 5.0 um. The study scales M2's width until the TC at tt changes sign at an L ratio near 0.6, then trims the L ratio between 0.55 and 0.70 to the value where the worst corner's box TC is least. Every figure in this section comes from `make characterise` at commit 6f60329, and the generated report "lvref pair study" beside this note holds the whole table.
 
 | M1 | M2 | M2 unit W | L ratio | lowest VREF | current ss_cold / ff_hot | worst box TC | C/g of the core node, ss_cold | sigma/mean |
 |---|---|---|---|---|---|---|---|---|
 | nfet_03v3_nvt | nfet_01v8 | 9.22 um | 0.61 | 0.167 V | 0.0016 / 6.4 nA | 22 ppm/C | 6.8 ms | 1.03% |
 | nfet_03v3_nvt | nfet_01v8_lvt | 9.0 um | 0.58 | 0.141 V | 0.0061 / 17.8 nA | 43 ppm/C | 1.5 ms | 1.12% |
-| nfet_01v8_lvt | nfet_01v8 | 5.0 um | 0.60 | 0.002 V | 0.000005 / 0.012 nA | 4116 ppm/C | 3.5 s | 4.13% |
-| nfet_01v8_lvt | nfet_01v8_lvt | 5.0 um | 0.60 | 0.001 V | 0.000005 / 0.012 nA | 2724 ppm/C | 1.3 s | 4.15% |
+| nfet_01v8_lvt | nfet_01v8 | 5.0 um | 0.65 | 0.002 V | 0.000005 / 0.012 nA | 4114 ppm/C | 3.2 s | 4.14% |
+| nfet_01v8_lvt | nfet_01v8_lvt | 5.0 um | 0.75 | 0.001 V | 0.000005 / 0.012 nA | 2607 ppm/C | 0.92 s | 4.18% |
 
-With an lvt M1 the gate on VSS leaves M1 far below its threshold, so it carries only femtoamperes and VREF falls to a few millivolts. Each lvt M1 pair was simulated at its starting widths only. For lvt with lvt the TC does not fall as the L ratio grows, and for lvt with nfet_01v8 a straight-line fit puts the zero at an M2 width far below the kit's minimum, so the study places no zero for either. Both native pairs meet the six binding rows that the study screens (VREF, current, TC, line, minimum VDD and sigma). The study does not judge start-up. We take the native pair whose core node is fastest at ss and -40 C, because start-up is the block's open problem. The lvt M2 carries 3.9 times the current of the nfet_01v8 at ss and -40 C, and the core node's C/g is 1.5 ms against 6.8 ms. In the sign-off run the bare core's start-up at ss_cold fell from 75 ms with the first layout's sizes to 16.3 ms.
+With an lvt M1 the gate on VSS leaves M1 far below its threshold, so it carries only femtoamperes and VREF falls to a few millivolts. Each lvt M1 pair was simulated at its starting widths only, and the table gives it at the L ratio of the whole sweep where its worst box TC is least. For lvt with lvt the TC does not fall as the L ratio grows, and for lvt with nfet_01v8 a straight-line fit puts the zero at an M2 width far below the kit's minimum, so the study places no zero for either. Both native pairs meet the six binding rows that the study screens (VREF, current, TC, line, minimum VDD and sigma). The study does not judge start-up. We take the native pair whose core node is fastest at ss and -40 C, because start-up is the block's open problem. The lvt M2 carries 3.9 times the current of the nfet_01v8 at ss and -40 C, and the core node's C/g is 1.5 ms against 6.8 ms. In the sign-off run the bare core's start-up at ss_cold fell from 75 ms with the first layout's sizes to 16.3 ms.
 
 The choice has a cost. VREF is 26 mV lower than with the nfet_01v8, so the buffer's offset will be a larger share of VREF once the buffered gate is built, and the worst box TC is 43 ppm/C against 22 ppm/C. Both stay inside their rows.
 
@@ -82,7 +82,7 @@ Equation (6) is a square-law result, and both devices sit in weak inversion, so 
 
 ## Conventional against low-voltage form
 
-Both forms have the chosen sizes. The conventional form ties M1's gate to its source. Figures are at tt from `make characterise` at commit f2ed787, and `make test` prints the same table on every CI run.
+Both forms have the chosen sizes. The conventional form ties M1's gate to its source. Figures are at tt from `make characterise` at commit 6f60329, and `make test` prints the same table on every CI run.
 
 | Figure | Conventional | Low-voltage |
 |---|---|---|
@@ -97,7 +97,7 @@ The trends follow the paper's section 4. The low-voltage form has 0.56 times the
 
 | Figure | Second method | Result |
 |---|---|---|
-| C/g of the core node from a 1 Hz AC admittance | time to 63% after a 0.1 pA step into VREF, in the pair study and in tests/test_equation_check.py | 1541 us against 1540 us at the chosen sizes, from `make characterise` at commit f2ed787. A one-off run of the same two methods at the first layout's sizes, not kept as a test, gave 4437 us and 4485 us, with 416 fF and 93.7 pS, the figures of the plan's budget table. |
+| C/g of the core node from a 1 Hz AC admittance | time to 63% after a 0.1 pA step into VREF, in the pair study and in tests/test_equation_check.py | 1541 us against 1540 us at the chosen sizes, from `make characterise` at commit 6f60329. A one-off run of the same two methods at the first layout's sizes, not kept as a test, gave 4437 us and 4485 us, with 416 fF and 93.7 pS, the figures of the plan's budget table. |
 | sigma/mean at tt from 40 samples | `signoff sim signoff/lvref.toml op --schematic --samples 40`, run with the sizes of commit c8bcdb5 | 1.12% from both |
 | VREF, TC, line and minimum VDD on the schematic | the sign-off run on the extracted layout | equal to the fourth digit for VREF, within 0.1 ppm/C for TC, equal to 0.01 mV/V for line and within 2 mV for minimum VDD |
 
