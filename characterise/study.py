@@ -146,6 +146,9 @@ SUPPLY_CONTROL = [
     "print vmin",
 ]
 
+NODE_PROBE = "iprobe 0 vref dc 0 ac 1\n"
+SAMPLE_CONTROL = ["op", "let vref = v(vref)", "print vref"]
+
 NODE_CONTROL = [
     "ac lin 1 1 1",
     "let admittance = 1 / v(vref)",
@@ -323,6 +326,10 @@ def trim(runner, point, ratios=TRIM_RATIOS):
     return point.at_ratio(ratio), worst
 
 
+def sample_jobs(runner, point, samples):
+    return [runner.job(point, "tt", "sample", SAMPLE_CONTROL, seed=seed, process="tt_mm") for seed in range(1, samples + 1)]
+
+
 def characterise(runner, point, samples=SAMPLES):
     """Every figure the pair table scores, at one point."""
     jobs, keys = [], []
@@ -335,11 +342,10 @@ def characterise(runner, point, samples=SAMPLES):
         ):
             jobs.append(runner.job(point, corner, kind, control))
             keys.append((corner, kind))
-    jobs.append(runner.job(point, "ss_cold", "node", NODE_CONTROL, extra="iprobe 0 vref dc 0 ac 1\n"))
+    jobs.append(runner.job(point, "ss_cold", "node", NODE_CONTROL, extra=NODE_PROBE))
     keys.append(("ss_cold", "node"))
-    for seed in range(1, samples + 1):
-        jobs.append(runner.job(point, "tt", "sample", ["op", "let vref = v(vref)", "print vref"], seed=seed, process="tt_mm"))
-        keys.append(("tt", f"sample{seed}"))
+    jobs += sample_jobs(runner, point, samples)
+    keys += [("tt", f"sample{seed}") for seed in range(1, samples + 1)]
     results = dict(zip(keys, runner.run(jobs)))
 
     figures = {"point": point}
@@ -364,7 +370,7 @@ STEP_AMPS = 1e-13
 
 def node_time_constants(runner, point):
     """C/g of the core node at ss and -40 C from the AC admittance and from a small current step."""
-    node = runner.run([runner.job(point, "ss_cold", "node", NODE_CONTROL, extra="iprobe 0 vref dc 0 ac 1\n")])[0]
+    node = runner.run([runner.job(point, "ss_cold", "node", NODE_CONTROL, extra=NODE_PROBE)])[0]
     constant = node["node_c_over_g_us"]
 
     # Keep the step small enough to stay linear, and tighten reltol so that its 0.1 mV answer is resolved.
@@ -427,19 +433,27 @@ def read_limits(path=LIMITS_FILE):
     return limits
 
 
+def lowest(figures, name):
+    return min(figures[corner][name] for corner in CORNERS)
+
+
+def greatest(figures, name):
+    return max(figures[corner][name] for corner in CORNERS)
+
+
 def misses(figures, limits):
     """Binding rows that a point's figures miss, each with its worst corner's figure."""
     found = []
-    lowest = min(figures[corner]["vref"] for corner in CORNERS)
-    if lowest < limits["vref"]:
-        found.append(f"VREF {lowest:.3f} V under {limits['vref']:g} V")
+    vref = lowest(figures, "vref")
+    if vref < limits["vref"]:
+        found.append(f"VREF {vref:.3f} V under {limits['vref']:g} V")
     for name, label, unit in (
         ("iq_na", "current", "nA"),
         ("box_tc", "TC", "ppm/C"),
         ("line_mv_per_v", "line", "mV/V"),
         ("vmin", "minimum VDD", "V"),
     ):
-        worst = max(figures[corner][name] for corner in CORNERS)
+        worst = greatest(figures, name)
         if worst > limits[name]:
             found.append(f"{label} {worst:.3g} {unit} over {limits[name]:g} {unit}")
     if figures["sigma_pct"] > limits["sigma_pct"]:
@@ -482,10 +496,7 @@ def comparison(runner, point, samples=SAMPLES):
         runner.prepare([variant])
         jobs = [runner.job(variant, "tt", "op", ["op", "let vref = v(vref)", "let iq_na = -i(vdd) * 1e9", "print vref iq_na"])]
         jobs.append(runner.job(variant, "tt", "supply", SUPPLY_CONTROL))
-        jobs += [
-            runner.job(variant, "tt", "sample", ["op", "let vref = v(vref)", "print vref"], seed=seed, process="tt_mm")
-            for seed in range(1, samples + 1)
-        ]
+        jobs += sample_jobs(runner, variant, samples)
         results = runner.run(jobs)
         sigma, relative = spread([result["vref"] for result in results[2:]])
         rows[form] = {
@@ -591,9 +602,9 @@ def report(scored, chosen, sweeps, checks, rows, node, stamp):
         zero = f"{entry['zero']:.3f}" if entry["placed"] else "not placed"
         out.append(
             f"| {entry['pair'][0]} | {entry['pair'][1]} | {figures['point'].m2.w:g} | {zero} | {figures['point'].l_ratio:.3f} "
-            f"| {min(figures[c]['vref'] for c in CORNERS):.4f} | {figures['ss_cold']['iq_na']:.3g} | {figures['ff_hot']['iq_na']:.3g} "
-            f"| {max(figures[c]['box_tc'] for c in CORNERS):.1f} | {figures['node_c_over_g_us']:.4g} | {figures['sigma_pct']:.2f} "
-            f"| {max(figures[c]['line_mv_per_v'] for c in CORNERS):.2f} | {max(figures[c]['vmin'] for c in CORNERS):.3f} "
+            f"| {lowest(figures, 'vref'):.4f} | {figures['ss_cold']['iq_na']:.3g} | {figures['ff_hot']['iq_na']:.3g} "
+            f"| {greatest(figures, 'box_tc'):.1f} | {figures['node_c_over_g_us']:.4g} | {figures['sigma_pct']:.2f} "
+            f"| {greatest(figures, 'line_mv_per_v'):.2f} | {greatest(figures, 'vmin'):.3f} "
             f"| {'; '.join(entry['misses']) or 'none'} |"
         )
     out += ["", "Zero placement, M2 unit width and the zero it gave at tt:", ""]

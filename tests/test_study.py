@@ -200,3 +200,12 @@ def test_miss_names_the_lowest_vref_in_either_order():
 @pytest.mark.parametrize("tcs, zero", [((40.0, 0.0, -40.0), 0.5), ((40.0, 20.0, 0.0), 0.75), ((0.0, 20.0, 40.0), 0.25)])
 def test_zero_crossing_on_a_sweep_point(tcs, zero):
     assert study.zero_crossing((0.25, 0.5, 0.75), tcs) == zero
+
+
+@pytest.mark.parametrize("values", [(0.12, 0.15, 0.18), (0.18, 0.15, 0.12)])
+def test_lowest_and_greatest_over_corners_in_either_order(values):
+    figures = good_figures()
+    for corner, value in zip(CORNERS, values):
+        figures[corner]["vref"] = value
+    assert study.lowest(figures, "vref") == 0.12
+    assert study.greatest(figures, "vref") == 0.18
