@@ -114,11 +114,15 @@ def place(script, name, unit, x, y):
     return instance
 
 
+def cover(instance):
+    """First metal over a unit's strips and gate pads."""
+    return Rect(instance.left.x0, instance.bottom.y0, instance.right.x1, instance.top.y1)
+
+
 def dummy(script, name, unit, x, y):
     """A unit with gate, source and drain joined on first metal; its body is the substrate or well."""
     instance = place(script, name, unit, x, y)
-    cover = Rect(instance.left.x0, instance.bottom.y0, instance.right.x1, instance.top.y1)
-    paint(script, "metal1", cover)
+    paint(script, "metal1", cover(instance))
     return instance
 
 

@@ -68,18 +68,21 @@ class Reference:
         return self.m1.total_l / self.m2.l
 
 
-def _device(role, table, path):
+def _device(role, table, path, allowed=None):
     if not isinstance(table, dict):
         raise ParameterError(f"{path}: [{role}] is missing")
+    allowed = ROLES[role] if allowed is None else allowed
     name = table.get("device")
-    if name not in ROLES[role]:
-        raise ParameterError(f"{path}: [{role}] device {name!r} is not one of {', '.join(ROLES[role])}")
+    if name not in allowed:
+        raise ParameterError(f"{path}: [{role}] device {name!r} is not one of {', '.join(allowed)}")
     try:
         w = float(table["w"])
         l = float(table["l"])
-        units = int(table.get("units", 1))
     except (KeyError, TypeError, ValueError) as error:
         raise ParameterError(f"{path}: [{role}] needs numbers w and l ({error})") from None
+    units = table.get("units", 1)
+    if isinstance(units, bool) or not isinstance(units, int):
+        raise ParameterError(f"{path}: [{role}] units must be a whole number, not {units!r}")
     low, high = LENGTH_RANGE[name]
     if not low <= l <= high:
         raise ParameterError(f"{path}: [{role}] {name} l = {l} um lies outside the model bins, {low} to {high} um")
@@ -111,3 +114,54 @@ def read_reference(path):
     kit = data["kit"]
     devices = {role: _device(role, data.get(role), path) for role in ROLES}
     return Reference(kit=kit, **devices)
+
+
+ARRANGEMENTS = ("interdigitated", "centroid")
+ORDERS = ("ABBA", "ABAB")
+
+
+@dataclass(frozen=True)
+class PairInstance:
+    name: str
+    device: Device
+    arrangement: str
+    rows: int
+    order: str
+
+    @property
+    def units(self):
+        return self.device.units
+
+
+def _pair(name, table, path):
+    device = _device(name, table, path, allowed=tuple(LENGTH_RANGE))
+    arrangement = table.get("arrangement")
+    if arrangement not in ARRANGEMENTS:
+        raise ParameterError(f"{path}: [{name}] arrangement {arrangement!r} is not one of {', '.join(ARRANGEMENTS)}")
+    order = table.get("order", "ABBA")
+    if order not in ORDERS:
+        raise ParameterError(f"{path}: [{name}] order {order!r} is not one of {', '.join(ORDERS)}")
+    rows = table.get("rows", 1)
+    if isinstance(rows, bool) or not isinstance(rows, int):
+        raise ParameterError(f"{path}: [{name}] rows must be a whole number, not {rows!r}")
+    if arrangement == "interdigitated" and rows != 1:
+        raise ParameterError(f"{path}: [{name}] an interdigitated pair has one row, not {rows}")
+    if arrangement == "centroid" and rows < 2:
+        raise ParameterError(f"{path}: [{name}] a common-centroid pair needs at least two rows")
+    return PairInstance(name, device, arrangement, rows, order)
+
+
+def read_primitives(path):
+    """The primitives' test instances, by name."""
+    path = Path(path)
+    data = read_parameter_file(path)
+    instances = {}
+    for name, table in data.items():
+        if name == "kit":
+            continue
+        if not name.startswith("pair_"):
+            raise ParameterError(f"{path}: [{name}] is no known test instance; names start with pair_")
+        instances[name] = _pair(name, table, path)
+    if not instances:
+        raise ParameterError(f"{path}: no test instances")
+    return instances

@@ -2,10 +2,12 @@
 
 from dataclasses import dataclass
 
-from skylayout.route import MCON, Rect, paint
+from skylayout.route import MCON, Rect, bounds, paint, port
 
 WIDTH = 0.57
 CONTACT_END = 0.8
+CLEARANCE = 1.0
+WELL_OVER_TAP = 0.3
 
 TAPS = {
     "p": ("psubdiff", "psubdiffcont"),
@@ -57,6 +59,11 @@ class Ring:
     def top(self):
         return Rect(self.outer.x0, self.inner.y1, self.outer.x1, self.outer.y1)
 
+    @property
+    def label(self):
+        """Where the ring's port label sits, on the middle of its left side."""
+        return Rect(self.outer.x0, self.left.cy - 0.25, self.inner.x0, self.left.cy + 0.25)
+
 
 def guard_ring(script, inner, kind="p", width=WIDTH):
     """A closed tap ring whose inside edge is the rectangle inner."""
@@ -64,3 +71,23 @@ def guard_ring(script, inner, kind="p", width=WIDTH):
     for side in (ring.bottom, ring.top, ring.left, ring.right):
         strip(script, side, kind)
     return ring
+
+
+def _labelled(script, ring, name, index, use):
+    if name is not None:
+        port(script, name, "metal1", ring.label, index, use=use)
+    return ring
+
+
+def substrate_ring(script, shapes, clearance=CLEARANCE, name=None, index=None, use="ground"):
+    """A closed p-tap ring around the shapes, with its own port where a name is given."""
+    inner = bounds(shapes).grow(clearance).snapped()
+    return _labelled(script, guard_ring(script, inner, "p"), name, index, use)
+
+
+def well_ring(script, shapes, clearance=CLEARANCE, name=None, index=None, use="power"):
+    """A closed n-tap ring in an n-well that covers the shapes and the ring."""
+    inner = bounds(shapes).grow(clearance).snapped()
+    ring = guard_ring(script, inner, "n")
+    paint(script, "nwell", ring.outer.grow(WELL_OVER_TAP))
+    return _labelled(script, ring, name, index, use)

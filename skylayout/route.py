@@ -11,6 +11,10 @@ MCON = 0.17
 MCON_PAD = 0.23
 STRAP = 0.4
 
+# Magic's via2 type carries a 0.04 um border around the 0.2 um cut; the pads meet via2.4a and met3.4.
+VIA2 = 0.28
+VIA2_PAD = 0.4
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
@@ -87,6 +91,14 @@ def via1(script, x, y):
     return pad
 
 
+def via2(script, x, y):
+    pad = Rect.around(x, y, VIA2_PAD)
+    paint(script, "metal2", pad)
+    paint(script, "metal3", pad)
+    paint(script, "via2", Rect.around(x, y, VIA2))
+    return pad
+
+
 def mcon(script, x, y):
     paint(script, "locali", Rect.around(x, y, MCON))
     paint(script, "metal1", Rect.around(x, y, MCON_PAD, MCON_PAD + 0.06))
@@ -97,3 +109,4 @@ def mcon(script, x, y):
 def port(script, name, layer, rect, index, use="signal", direction="inout"):
     rect = rect.snapped()
     script.label(name, layer, rect.x0, rect.y0, rect.x1, rect.y1, port=index, use=use, direction=direction)
+    return rect

@@ -1,0 +1,286 @@
+"""Matched pairs of kit transistors in interdigitated and common-centroid rows, with dummies and one ring."""
+
+from dataclasses import dataclass
+
+from skylayout.devices import cover, dummy, place
+from skylayout.params import ARRANGEMENTS, ORDERS
+from skylayout.ring import WIDTH as TAP_WIDTH
+from skylayout.ring import strip, substrate_ring, well_ring
+from skylayout.route import STRAP, VIA2_PAD, Rect, bounds, hstrap, paint, port, snap, via1, via2, vstrap
+
+GAP = 0.6
+BAND = 2.0
+CENTROID_TOLERANCE = 0.01
+TRUNK_CLEAR = 1.0
+TRUNK_PITCH = 0.8
+BUS_WIDTH_MIN = 1.8
+TAP_END_CLEAR = 0.4
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def spread(first, second):
+    """first A and second B letters interleaved as evenly as their counts allow, A first on a tie."""
+    slots = [((index + 0.5) / first, 0, "A") for index in range(first)]
+    slots += [((index + 0.5) / second, 1, "B") for index in range(second)]
+    return "".join(letter for _, _, letter in sorted(slots))
+
+
+def symmetric(first, second):
+    """A row that reads the same from both ends, or None where both counts are odd."""
+    if first == second and first % 2 == 0:
+        return "ABBA" * (first // 2)
+    if first % 2 and second % 2:
+        return None
+    half = spread(first // 2, second // 2)
+    return half + "A" * (first % 2) + "B" * (second % 2) + half[::-1]
+
+
+def swapped(letters):
+    return letters.translate(str.maketrans("AB", "BA"))
+
+
+def pattern(arrangement, first, second, rows=1, order="ABBA"):
+    """Rows of side letters, lowest row first, without dummies."""
+    if first < 1 or second < 1:
+        raise LayoutError(f"a pair needs at least one unit a side, not {first} and {second}")
+    if arrangement == "interdigitated":
+        if rows != 1:
+            raise LayoutError(f"an interdigitated pair has one row, not {rows}")
+        if order == "ABAB":
+            return [spread(first, second)]
+        if order != "ABBA":
+            raise LayoutError(f"order {order!r} is not one of {', '.join(ORDERS)}")
+        row = symmetric(first, second)
+        if row is None:
+            raise LayoutError(f"an ABBA row needs an even count on one side, not {first} and {second}")
+        return [row]
+    if arrangement != "centroid":
+        raise LayoutError(f"arrangement {arrangement!r} is not one of {', '.join(ARRANGEMENTS)}")
+    if rows < 2 or first % rows or second % rows:
+        raise LayoutError(f"{first} and {second} units do not share evenly among {rows} rows of a common centroid")
+    per_first, per_second = first // rows, second // rows
+    base = symmetric(per_first, per_second)
+    if per_first == per_second:
+        base = base or spread(per_first, per_second)
+        if base != base[::-1] and rows % 2:
+            raise LayoutError(f"rows of {base} need an even row count to share a centroid")
+        return [base if index % 2 == 0 else swapped(base) for index in range(rows)]
+    if base is None:
+        raise LayoutError(f"rows of {per_first} and {per_second} units cannot share a centroid")
+    return [base] * rows
+
+
+@dataclass(frozen=True)
+class Member:
+    side: str
+    row: int
+    instance: object
+
+    @property
+    def dummy(self):
+        return self.side == "dummy"
+
+
+@dataclass
+class Array:
+    name: str
+    rows: list
+    ring: object = None
+
+    @property
+    def members(self):
+        return [member for row in self.rows for member in row]
+
+    def side(self, letter):
+        return [member.instance for member in self.members if member.side == letter]
+
+    @property
+    def dummies(self):
+        return [member.instance for member in self.members if member.dummy]
+
+    @property
+    def device_rows(self):
+        """Rows that hold active units, with their end dummies."""
+        return [row for row in self.rows if not all(member.dummy for member in row)]
+
+    @property
+    def active_rows(self):
+        return [[member for member in row if not member.dummy] for row in self.device_rows]
+
+    @property
+    def outline(self):
+        return bounds(member.instance.box for member in self.members)
+
+
+def centroid(instances):
+    return (sum(unit.box.cx for unit in instances) / len(instances), sum(unit.box.cy for unit in instances) / len(instances))
+
+
+def place_rows(script, name, units, rows, x=0.0, y=0.0, gap=GAP, band=BAND, check_centroid=True):
+    """Draw rows of units named by letter, with a dummy at each row end and a dummy row below and above.
+
+    units maps the letters of rows to kit units. Every unit is named NAME__aN, NAME__bN or NAME__dummyN,
+    which is the marking that the layout check reads back from the GDS.
+    """
+    if not rows or any(not letters for letters in rows):
+        raise LayoutError(f"{name}: no units to place")
+    unknown = set("".join(rows)) - set(units)
+    if unknown:
+        raise LayoutError(f"{name}: no unit for {', '.join(sorted(unknown))}")
+    families = {units[letter].family for letter in set("".join(rows))}
+    if len(families) != 1:
+        raise LayoutError(f"{name}: n and p devices cannot share one ring")
+
+    full = [rows[0]] + list(rows) + [rows[-1]]
+    counts = {}
+    drawn = []
+    widths = [sum(units[letter].width for letter in letters[0] + letters + letters[-1]) + (len(letters) + 1) * gap for letters in full]
+    span = max(widths)
+    row_y = y
+    for row_index, letters in enumerate(full):
+        letters = letters[0] + letters + letters[-1]
+        height = max(units[letter].height for letter in letters)
+        cursor = x + (span - widths[row_index]) / 2
+        members = []
+        for column, letter in enumerate(letters):
+            unit = units[letter]
+            is_dummy = row_index in (0, len(full) - 1) or column in (0, len(letters) - 1)
+            side = "dummy" if is_dummy else letter.lower()
+            counts[side] = counts.get(side, 0) + 1
+            draw = dummy if is_dummy else place
+            instance = draw(script, f"{name}__{side}{counts[side]}", unit, cursor, row_y + (height - unit.height) / 2)
+            members.append(Member(side, row_index, instance))
+            cursor += unit.width + gap
+        drawn.append(members)
+        row_y += height + band
+
+    array = Array(name, drawn)
+    if check_centroid and len(units) == 2:
+        first, second = (centroid(array.side(letter.lower())) for letter in sorted(units))
+        distance = max(abs(first[0] - second[0]), abs(first[1] - second[1]))
+        if distance > CENTROID_TOLERANCE:
+            raise LayoutError(f"{name}: the centroids of the two sides lie {distance:.3f} um apart")
+    return array
+
+
+def surround(script, array, extra=(), name=None, index=None):
+    """One ring of the array's own, a p-tap ring for n devices and an n-well ring for p devices."""
+    family = array.members[0].instance.unit.family
+    shapes = [array.outline] + list(extra)
+    draw = substrate_ring if family == "n" else well_ring
+    array.ring = draw(script, shapes, name=name, index=index)
+    return array.ring
+
+
+def tie_dummies(script, array):
+    """Join every dummy to the ring on first metal, through its row's ends."""
+    ring = array.ring
+    for row in array.rows:
+        ends = [row[0].instance, row[-1].instance]
+        y = snap(sum(unit.box.cy for unit in ends) / 2)
+        if row[0].dummy and all(member.dummy for member in row):
+            # Bridge neighbouring covers over their common height, since a narrow strap between two wide covers breaks met1.3a.
+            for left, right in zip(row, row[1:]):
+                first, second = cover(left.instance), cover(right.instance)
+                paint(script, "metal1", Rect(first.x1, max(first.y0, second.y0), second.x0, min(first.y1, second.y1)))
+            hstrap(script, "metal1", ring.left.cx, ends[0].left.x0, y)
+            hstrap(script, "metal1", ends[1].right.x1, ring.right.cx, y)
+            continue
+        hstrap(script, "metal1", ring.left.cx, ends[0].right.x1, y)
+        hstrap(script, "metal1", ends[1].left.x0, ring.right.cx, y)
+
+
+def band_taps(script, array):
+    """A tap strip in each band between two active rows, tied to the ring's sides on first metal.
+
+    The strips stop short of the ring, so that the ring keeps one hole around the whole array.
+    """
+    ring = array.ring
+    kind = "p" if array.members[0].instance.unit.family == "n" else "n"
+    rows = array.device_rows
+    strips = []
+    for lower, upper in zip(rows, rows[1:]):
+        top = max(member.instance.box.y1 for member in lower)
+        bottom = min(member.instance.box.y0 for member in upper)
+        if bottom - top < TAP_WIDTH + 2 * GAP:
+            raise LayoutError(f"{array.name}: a band of {bottom - top:.2f} um leaves no room for a tap strip")
+        y = snap((top + bottom) / 2)
+        bar = Rect(ring.inner.x0 + TAP_END_CLEAR, y - TAP_WIDTH / 2, ring.inner.x1 - TAP_END_CLEAR, y + TAP_WIDTH / 2)
+        strips.append(strip(script, bar.snapped(), kind))
+        paint(script, "metal1", Rect(ring.left.x0, bar.y0, ring.right.x1, bar.y1))
+    return strips
+
+
+@dataclass(frozen=True)
+class Pair:
+    array: Array
+    ports: dict
+
+    @property
+    def ring(self):
+        return self.array.ring
+
+
+NETS = ("DA", "DB", "GA", "GB", "S")
+
+
+def pair(script, name, unit, units, arrangement="centroid", rows=2, order="ABBA", body="B"):
+    """A source-coupled matched pair of units per side, routed to trunks on third metal at its right.
+
+    Each unit's left strip is its source and its right strip its drain, so every unit conducts the
+    same way. Ports are DA, DB, GA, GB and S on the trunks and the body on the ring.
+    """
+    if unit.w < BUS_WIDTH_MIN:
+        raise LayoutError(f"{name}: units of w {unit.w} um leave no room for three buses; the pair needs w of {BUS_WIDTH_MIN} um or more")
+    letters = pattern(arrangement, units, units, rows, order)
+    array = place_rows(script, name, {"A": unit, "B": unit}, letters, check_centroid=order == "ABBA")
+    outline = array.outline
+
+    # buses on second metal
+    buses = {net: [] for net in NETS}
+    for index, row in enumerate(array.active_rows):
+        first = row[0].instance
+        low, high = first.left.y0, first.left.y1
+        levels = [low + (high - low) * share for share in (1 / 6, 3 / 6, 5 / 6)]
+        drains = ("DA", "DB") if index % 2 == 0 else ("DB", "DA")
+        y_of = {drains[0]: levels[0], "S": levels[1], drains[1]: levels[2]}
+        for member in row:
+            unit_drawn = member.instance
+            drain = "DA" if member.side == "a" else "DB"
+            via1(script, unit_drawn.left.cx, snap(y_of["S"]))
+            via1(script, unit_drawn.right.cx, snap(y_of[drain]))
+            if member.side == "a":
+                pad = unit_drawn.bottom
+                via1(script, pad.cx, snap(pad.cy))
+                y_of.setdefault("GA", pad.cy)
+            else:
+                pad = unit_drawn.top
+                via1(script, pad.cx, snap(pad.cy))
+                y_of.setdefault("GB", pad.cy)
+        for net, y in y_of.items():
+            buses[net].append(snap(y))
+
+    # trunks on third metal, right of the array
+    trunks = {}
+    x_trunk = snap(outline.x1 + TRUNK_CLEAR)
+    for net in NETS:
+        ys = buses[net]
+        x_left = min(member.instance.left.cx for row in array.active_rows for member in row) - STRAP / 2
+        for y in ys:
+            hstrap(script, "metal2", x_left, x_trunk + VIA2_PAD / 2, y)
+            via2(script, x_trunk, y)
+        trunks[net] = vstrap(script, "metal3", x_trunk, min(ys) - VIA2_PAD, max(ys) + VIA2_PAD)
+        x_trunk = snap(x_trunk + TRUNK_PITCH)
+
+    # ring, dummies and ports
+    surround(script, array, extra=list(trunks.values()))
+    tie_dummies(script, array)
+    ports = {}
+    for index, net in enumerate(NETS, start=1):
+        trunk = trunks[net]
+        ports[net] = port(script, net, "metal3", Rect(trunk.x0, trunk.cy - 0.2, trunk.x1, trunk.cy + 0.2), index)
+    ports[body] = port(script, body, "metal1", array.ring.label, len(NETS) + 1, use="ground" if unit.family == "n" else "power")
+    return Pair(array, ports)
