@@ -6,12 +6,17 @@ export PYTHONPATH := $(CURDIR)
 LAYOUT_SOURCES := $(wildcard skylayout/*.py) generators/lvref_layout.py params/lvref.toml
 NETLIST_SOURCES := skylayout/params.py generators/lvref_netlist.py params/lvref.toml
 BUFFERED_SOURCES := skylayout/params.py generators/lvref_buffered.py params/lvref_buffered.toml
+PRIMITIVES := pair_interdigitated pair_centroid pair_pfet
+PRIMITIVE_LAYOUT_SOURCES := $(wildcard skylayout/*.py) generators/primitives_layout.py params/primitives.toml
+PRIMITIVE_NETLIST_SOURCES := skylayout/params.py generators/lvref_netlist.py generators/primitives_netlist.py params/primitives.toml
+LAYOUTS := build/gds/lvref.gds $(PRIMITIVES:%=build/gds/%.gds)
 
-.PHONY: all views characterise comparison startup-study signoff test pending clean
+.PHONY: all views check-layout characterise comparison startup-study signoff test pending clean
 
 all: signoff
 
-views: build/netlist/lvref.spice build/netlist/lvref_buffered.spice build/gds/lvref.gds build/lef/lvref.lef
+views: build/netlist/lvref.spice build/netlist/lvref_buffered.spice build/gds/lvref.gds build/lef/lvref.lef \
+	$(PRIMITIVES:%=build/netlist/%.spice) $(PRIMITIVES:%=build/gds/%.gds)
 
 build/netlist/lvref.spice: $(NETLIST_SOURCES)
 	$(HDL21_PYTHON) generators/lvref_netlist.py params/lvref.toml $@
@@ -22,6 +27,17 @@ build/netlist/lvref_buffered.spice: $(BUFFERED_SOURCES)
 
 build/gds/lvref.gds build/lef/lvref.lef &: $(LAYOUT_SOURCES)
 	$(PYTHON) generators/lvref_layout.py params/lvref.toml build/gds/lvref.gds build/lef/lvref.lef
+
+# test instances of the layout primitives
+build/netlist/pair_%.spice: $(PRIMITIVE_NETLIST_SOURCES)
+	$(HDL21_PYTHON) generators/primitives_netlist.py params/primitives.toml pair_$* $@
+
+build/gds/pair_%.gds: $(PRIMITIVE_LAYOUT_SOURCES)
+	$(PYTHON) generators/primitives_layout.py params/primitives.toml pair_$* $@
+
+# guard rings and dummies of every built layout
+check-layout: $(LAYOUTS)
+	$(PYTHON) -m skylayout.check $(LAYOUTS)
 
 # pair study, L-ratio sweep, equation check and comparison, written to doc/
 characterise:
@@ -34,8 +50,9 @@ startup-study:
 comparison:
 	$(PYTHON) characterise/study.py comparison --output build/comparison.md
 
-signoff: views
+signoff: views check-layout
 	signoff run signoff/lvref.toml
+	signoff run signoff/primitives.toml
 
 pending:
 	@echo "Open items (signoff/pending):"

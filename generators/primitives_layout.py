@@ -1,0 +1,52 @@
+"""Layouts of the primitives' test instances, drawn by Magic."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from skylayout import magic  # noqa: E402
+from skylayout.devices import Unit  # noqa: E402
+from skylayout.pair import LayoutError, pair  # noqa: E402
+from skylayout.params import ParameterError, read_primitives  # noqa: E402
+
+FOLDER = Path(__file__).resolve().parents[1] / "build" / "layout"
+
+
+def draw(instance):
+    script = magic.Script(instance.name)
+    drawn = pair(
+        script,
+        "pair",
+        Unit.of(instance.device),
+        instance.units,
+        arrangement=instance.arrangement,
+        rows=instance.rows,
+        order=instance.order,
+    )
+    return script, drawn
+
+
+def main(argv):
+    if len(argv) != 4:
+        print("usage: primitives_layout.py PARAMETERS NAME OUTPUT.gds", file=sys.stderr)
+        return 2
+    parameters, name, gds = Path(argv[1]), argv[2], Path(argv[3]).resolve()
+    try:
+        instances = read_primitives(parameters)
+        if name not in instances:
+            raise ParameterError(f"{parameters}: no test instance {name}; it has {', '.join(instances)}")
+        script, drawn = draw(instances[name])
+        script.add("writeall force")
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        script.write(gds_path=gds)
+        magic.run(script, FOLDER / name, name)
+    except (ParameterError, LayoutError, magic.MagicError) as error:
+        print(f"primitives_layout: {error}", file=sys.stderr)
+        return 1
+    outline = drawn.ring.outer
+    print(f"primitives_layout: {gds} is {outline.width:.2f} x {outline.height:.2f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
