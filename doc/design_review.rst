@@ -43,8 +43,8 @@ Findings of the design review
    * - F6
      - Rings drawn by the kit generators around each device hide a removed guard ring and break the common-centroid pitch.
      - minor
-     - The lvref layout draws every device with ``guard 0`` and one substrate ring of its own around all devices and dummies. The layout check that looks for exactly one ring is not written yet.
-     - Open items missing:layout_check and primitives:faults:*.
+     - The library draws every device with ``guard 0``. Each array from ``skylayout.pair`` has end dummies, a dummy row below and above and one ring of its own, and lvref's core is such an array. ``make check-layout`` fails a cell with a device outside a closed tap ring, an array without a ring of its own and an array without its dummies, and ``make signoff`` runs it first.
+     - tests/test_check.py on small drawn cases, tests/test_check_built.py on the built pairs and lvref with the ring, a piece of the ring, a dummy row and each end dummy removed, and the faults ring_spacing_cut, ring_removed and dummy_row_removed of the primitives' sign-off on every CI run. The contacts of matched units are not compared, which stays open as missing:unit_contacts.
    * - F7
      - A fresh clone has an empty build/, so sign-off would find no views.
      - minor
@@ -182,7 +182,7 @@ The first review drew ten faults at random (seed 20261225), applied each to a co
      - Our row disable_current (at most 10 nA with EN low, at every corner) and the planted fault header_removed. In our sign-off run of that patch the row read 6.08 nA at ss_cold and 616 nA at ff_hot, and failed at tt and ff_hot.
    * - Pull-down removed
      - No specification row. It was counted as caught only because the vref_shorted patch no longer applied.
-     - Our row disable_vref (VREF at most 10 mV, 10 us after EN falls, at every corner) and the planted fault pulldown_removed. In our sign-off run of that patch VREF read 174 mV to 186 mV at that time, at all three corners.
+     - Our row disable_vref (VREF at most 10 mV, 10 us after EN falls, at every corner) and the planted fault pulldown_removed. In our sign-off run of that patch on the first layout VREF read 174 mV to 186 mV at that time, at all three corners, and on the layout whose core ``skylayout.pair`` draws it read 119 mV to 147 mV.
    * - One via removed in the layout
      - The start-up row, through a false settle time of -13414 us at tt. signoff fails a figure that meets a lone maximum only by being negative, but a small positive figure made the same way would have passed.
      - Both start-up decks print no settle time when VREF never leaves the 1% band or is still outside it at the end of the longest run, so the row fails for want of a figure. tests/test_startup_decks.py checks this on a stand-in waveform. The record does not say which via was removed, so we did not rebuild this fault.

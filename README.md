@@ -13,13 +13,14 @@ Blerin is a Python library of SKY130 layout primitives, `skylayout`, and the fir
 
 ```
 bash .ci/run       # installs the Debian packages and both virtual environments, then runs make test
-make               # builds the views and runs the sign-off
+make               # builds the views, runs the layout check and the sign-off
+make check-layout  # the guard-ring and dummy check on every built GDS
 make test          # runs the tests, the short comparison and the sign-off, then prints the open items and the comparison
 make characterise  # the pair study, the L-ratio sweep and the equation check, about a minute on eight cores
 make startup-study # the buffered gate's start-up, return ratio, bias and mismatch, about a minute on eight cores
 ```
 
-The set-up needs `python3` to be Python 3.11 or 3.12. hdl21 7.0.0 and sky130-hdl21 7.0.0 take nothing newer than 3.12, and the pinned numpy takes nothing older than 3.11, so `.ci/run` checks the interpreter first and stops with a message on any other version. It creates `.venv` (numpy, scipy, pytest, gdstk, matplotlib, klayout) from requirements.txt and `.venv-hdl21` (hdl21, sky130-hdl21) from requirements-hdl21.txt, both with exact versions. The netlist generator runs in `.venv-hdl21` and everything else in `.venv`.
+The set-up needs `python3` to be Python 3.11 or 3.12. hdl21 7.0.0 and sky130-hdl21 7.0.0 take nothing newer than 3.12, and the pinned numpy takes nothing older than 3.11, so `.ci/run` checks the interpreter first and stops with a message on any other version. It creates `.venv` (numpy, scipy, pytest, gdstk, matplotlib, klayout) from requirements.txt and `.venv-hdl21` (hdl21, sky130-hdl21) from requirements-hdl21.txt, both with exact versions, and installs the skylayout package into `.venv` with `pip install -e .`. requirements.txt also pins setuptools, which builds that package. The netlist generator runs in `.venv-hdl21` and everything else in `.venv`.
 
 ## Tools the project needs
 
@@ -31,24 +32,26 @@ The set-up needs `python3` to be Python 3.11 or 3.12. hdl21 7.0.0 and sky130-hdl
 | netgen, KLayout | called by signoff for LVS and DRC |
 | SKY130 kit | found through `PDK_ROOT` and `PDK` |
 
-Only the last line of `signoff run`, SIGNOFF PASS, signs a design off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which `make test` prints.
+`make signoff` runs `signoff run` on signoff/lvref.toml and on signoff/primitives.toml, which judges the test instances of the layout primitives. Only the last line of `signoff run`, SIGNOFF PASS, signs a design off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which `make test` prints.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| params | the sizes of each block, read by both generators |
-| skylayout | parameter reader, Magic Tcl writer and runner, device, ring and routing helpers |
-| generators | the Hdl21 netlist generator and the layout generator |
-| benches | ngspice decks that signoff runs |
+| params | the sizes of each block and of the primitives' test instances, read by both generators |
+| skylayout | the layout library: parameter reader, Magic Tcl writer and runner, devices, guard rings, matched pairs, routing and the layout check |
+| generators | the Hdl21 netlist generators, the layout generators and the KLayout picture writer |
+| benches | ngspice decks that signoff runs, for lvref and for the primitives |
 | signoff | sign-off configurations, the locked limits files and the open items |
 | tests | pytest tests, their input cases and the planted faults |
 | views | hand-over views, now the LEF abstract |
 | characterise | the ngspice runner, the design equations, the return ratio, the lvref pair study and the start-up study |
-| doc | the design review table, the design notes, and the studies' reports and plot |
+| doc | the design review table, the design notes, the primitives' user page, and the studies' reports, plot and layout pictures |
 
 `make characterise` writes the lvref pair study to doc/lvref_study.md and its plot to doc/lvref_tc_lratio.png. It does not touch params/lvref.toml. The study prints the sizes it chose, and we copy them into the parameter file by hand. `make comparison` prints the conventional against low-voltage table at tt, and `make test` runs it on every CI run without gating on it.
 
 The buffered gate exists at schematic level beside the signed-off cell. generators/lvref_buffered.py writes build/netlist/lvref_buffered.spice from params/lvref_buffered.toml, and `make startup-study` runs the project's benches and its own test tops on it and writes doc/lvref_startup.md. It exits with an error while any budget of the plan is missed, and it misses the core current over C_X, as the design note "lvref with the buffered gate" explains. The study is not part of `make test`, and its tests in tests/test_startup_study.py run one operating point and one return ratio of the top on every CI run.
 
-`make views` writes build/netlist/lvref.spice, build/netlist/lvref_buffered.spice, build/gds/lvref.gds and build/lef/lvref.lef from a clean clone. Nothing under build/ is committed. The LEF abstract is also kept under views/, and the sign-off checks that the committed copy equals the one just built, so a layout change needs `cp build/lef/lvref.lef views/lvref.lef`.
+The user page "skylayout primitives" under doc/ shows how to draw a pair and a ring, and describes the layout check and the test instances.
+
+`make views` writes build/netlist/lvref.spice, build/netlist/lvref_buffered.spice, build/gds/lvref.gds and build/lef/lvref.lef from a clean clone, and the netlist and GDS of each primitive test instance (pair_interdigitated, pair_centroid and pair_pfet). Nothing under build/ is committed. The LEF abstract is also kept under views/, and the sign-off checks that the committed copy equals the one just built, so a layout change needs `cp build/lef/lvref.lef views/lvref.lef`.

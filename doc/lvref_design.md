@@ -21,20 +21,24 @@ lvref is the low-voltage form of the two-transistor work-function reference (Low
 
 The L ratio L1/L2 is 3.6/6.21 = 0.58. The sizes live in params/lvref.toml, which both generators read.
 
+## Layout
+
+The core is one array drawn by `skylayout.pair.place_rows`. It has two rows that read M2, M2, M1, M1, M2, M2 from left to right, so that each row holds half of M1 with a quarter of M2 on either side and both centroids fall on the array's centre. Each row ends in a dummy, and a dummy row lies below and above. One substrate ring surrounds the array, and a tap strip in the band between the two rows keeps every diffusion within the kit's 15 um latch-up distance of a tap. The M1 stack runs left to right in the lower row and back in the upper row. The header, pull-down and inverter sit right of the core ring, and a second substrate ring surrounds the whole block. The layout check of `make check-layout` passes on the built GDS.
+
 ## Figures after extraction
 
-These come from `signoff run signoff/lvref.toml` on a clean checkout of commit c8bcdb5, on the extracted layout. The schematic figures of the pair study (`make characterise` at commit 6f60329) agree with them to the fourth digit for VREF and to 0.1 ppm/C for TC.
+These come from `signoff run signoff/lvref.toml` on the extracted layout whose core `skylayout.pair` draws, run on the change that introduced it. The earlier layout gave the same figures to the digits shown in its run on a clean checkout of commit c8bcdb5, except 39.9 ppm/C for the TC and 16.3 ms for the start-up at ss_cold. The schematic figures of the pair study (`make characterise` at commit 6f60329) agree with them to the fourth digit for VREF and to 0.1 ppm/C for TC.
 
 | Figure | tt, 1.8 V, 27 C | ss_cold, 1.2 V, -40 C | ff_hot, 1.8 V, 85 C | Limit |
 |---|---|---|---|---|
 | VREF | 0.1479 V | 0.1408 V | 0.1529 V | at least 0.1 V |
 | supply current at the corner's temperature | 1.00 nA | 0.0061 nA | 17.8 nA | at most 500 nA |
-| box TC, -40 C to 85 C | 37.5 ppm/C | 39.9 ppm/C | 42.6 ppm/C | at most 150 ppm/C, stretch 50 ppm/C |
+| box TC, -40 C to 85 C | 37.5 ppm/C | 39.8 ppm/C | 42.6 ppm/C | at most 150 ppm/C, stretch 50 ppm/C |
 | line regulation, 1.2 V to 1.8 V | 0.79 mV/V | 0.54 mV/V | 1.09 mV/V | at most 15 mV/V |
 | minimum VDD | 0.749 V | 0.703 V | 0.799 V | at most 1.0 V |
-| start-up after a VDD step, 2 pF | 151 us | 16.3 ms | 12.9 us | at most 100 us |
+| start-up after a VDD step, 2 pF | 151 us | 16.2 ms | 12.9 us | at most 100 us |
 
-Sigma/mean of VREF over 40 samples at tt is 1.02% on the extracted netlist, against a limit of 2%. The area is 1697 um2. Start-up is the one binding row that the block misses. It stays open in signoff/pending until the buffered gate is built.
+Sigma/mean of VREF over 40 samples at tt is 1.45% on the extracted netlist, against a limit of 2%. The area is 3321 um2, against 1697 um2 for the earlier layout without dummy rows. Most of the difference is the two dummy rows of large M2 units. Start-up is the one binding row that the block misses. It stays open in signoff/pending until the buffered gate is built.
 
 ## Choosing the pair
 
@@ -101,4 +105,4 @@ The trends follow the paper's section 4. The low-voltage form has 0.56 times the
 | sigma/mean at tt from 40 samples | `signoff sim signoff/lvref.toml op --schematic --samples 40`, run with the sizes of commit c8bcdb5 | 1.12% from both |
 | VREF, TC, line and minimum VDD on the schematic | the sign-off run on the extracted layout | equal to the fourth digit for VREF, within 0.1 ppm/C for TC, equal to 0.01 mV/V for line and within 2 mV for minimum VDD |
 
-The extracted netlist's sigma of 1.02% differs from the schematic's 1.12%. We take the cause to be the layout's dummy devices, which also draw mismatch values and so change each seed's draw, but we have not checked this. With 40 samples the estimate itself is uncertain by about 11%.
+Over the 40 locked samples the extracted netlist's sigma was 1.02% on the earlier layout and is 1.45% on the layout with dummy rows, against the schematic's 1.12%. With 40 samples the estimate itself is uncertain by about 11%. We ran `signoff sim signoff/lvref.toml op --corner tt --samples 300` on a clean checkout of commit 2095f26 and on the change that draws the core with `skylayout.pair`, and both gave 1.21%. The layout does not change the spread, and the 40-sample figure moves with the draw that each seed gives, which changes with the devices of the extracted netlist, dummies included.
