@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)
 LAYOUT_SOURCES := $(wildcard skylayout/*.py) generators/lvref_layout.py params/lvref.toml
 NETLIST_SOURCES := skylayout/params.py generators/lvref_netlist.py params/lvref.toml
 BUFFERED_SOURCES := skylayout/params.py generators/lvref_buffered.py params/lvref_buffered.toml
-PRIMITIVES := pair_interdigitated pair_centroid pair_pfet
+PRIMITIVES := pair_interdigitated pair_centroid pair_pfet mirror res_array mim_array
 PRIMITIVE_LAYOUT_SOURCES := $(wildcard skylayout/*.py) generators/primitives_layout.py params/primitives.toml
 PRIMITIVE_NETLIST_SOURCES := skylayout/params.py generators/lvref_netlist.py generators/primitives_netlist.py params/primitives.toml
 LAYOUTS := build/gds/lvref.gds $(PRIMITIVES:%=build/gds/%.gds)
@@ -29,11 +29,11 @@ build/gds/lvref.gds build/lef/lvref.lef &: $(LAYOUT_SOURCES)
 	$(PYTHON) generators/lvref_layout.py params/lvref.toml build/gds/lvref.gds build/lef/lvref.lef
 
 # test instances of the layout primitives
-build/netlist/pair_%.spice: $(PRIMITIVE_NETLIST_SOURCES)
-	$(HDL21_PYTHON) generators/primitives_netlist.py params/primitives.toml pair_$* $@
+$(PRIMITIVES:%=build/netlist/%.spice): build/netlist/%.spice: $(PRIMITIVE_NETLIST_SOURCES)
+	$(HDL21_PYTHON) generators/primitives_netlist.py params/primitives.toml $* $@
 
-build/gds/pair_%.gds: $(PRIMITIVE_LAYOUT_SOURCES)
-	$(PYTHON) generators/primitives_layout.py params/primitives.toml pair_$* $@
+$(PRIMITIVES:%=build/gds/%.gds): build/gds/%.gds: $(PRIMITIVE_LAYOUT_SOURCES)
+	$(PYTHON) generators/primitives_layout.py params/primitives.toml $* $@
 
 # guard rings and dummies of every built layout
 check-layout: $(LAYOUTS)

@@ -6,23 +6,59 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from skylayout import magic  # noqa: E402
 from skylayout.devices import Unit  # noqa: E402
+from skylayout.capacitor import capacitor_array  # noqa: E402
+from skylayout.mirror import mirror  # noqa: E402
 from skylayout.pair import LayoutError, pair  # noqa: E402
-from skylayout.params import ParameterError, read_primitives  # noqa: E402
+from skylayout.params import (  # noqa: E402
+    CapacitorInstance,
+    MirrorInstance,
+    PairInstance,
+    ParameterError,
+    ResistorInstance,
+    read_primitives,
+)
+from skylayout.resistor import resistor_array  # noqa: E402
 
 FOLDER = Path(__file__).resolve().parents[1] / "build" / "layout"
 
 
 def draw(instance):
     script = magic.Script(instance.name)
-    drawn = pair(
-        script,
-        "pair",
-        Unit.of(instance.device),
-        instance.units,
-        arrangement=instance.arrangement,
-        rows=instance.rows,
-        order=instance.order,
-    )
+    if isinstance(instance, PairInstance):
+        drawn = pair(
+            script,
+            "pair",
+            Unit.of(instance.device),
+            instance.units,
+            arrangement=instance.arrangement,
+            rows=instance.rows,
+            order=instance.order,
+        )
+    elif isinstance(instance, MirrorInstance):
+        drawn = mirror(
+            script,
+            "mirror",
+            Unit.of(instance.device),
+            instance.units,
+            instance.ratio,
+            arrangement=instance.arrangement,
+            rows=instance.rows,
+            order=instance.order,
+        )
+    elif isinstance(instance, ResistorInstance):
+        drawn = resistor_array(
+            script,
+            "res",
+            instance.device,
+            instance.l,
+            instance.units,
+            connection=instance.connection,
+            rows=instance.rows,
+        )
+    elif isinstance(instance, CapacitorInstance):
+        drawn = capacitor_array(script, "mim", instance.w, instance.l, instance.units, rows=instance.rows)
+    else:
+        raise LayoutError(f"{instance.name}: no layout generator for {type(instance).__name__}")
     return script, drawn
 
 

@@ -11,6 +11,8 @@ import klayout.db as db
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
+POLY_RESISTOR = (66, 13)
+MIM = (89, 44)
 NAME_PROPERTY = 61
 UNIT_NAME = re.compile(r"^(?P<array>\w+?)__(?P<role>[a-z]+)(?P<index>\d+)$")
 TOLERANCE = 0.01
@@ -58,6 +60,16 @@ def ring_holes(layout, top):
         for number in range(ring.holes()):
             holes.append(db.Polygon(list(ring.each_point_hole(number))))
     return holes
+
+
+def devices(layout, top):
+    """Transistor gates, resistor bodies and MiM capacitors, each kind as its own region."""
+    poly = region(layout, top, POLY)
+    return {
+        "transistor": poly & region(layout, top, DIFF),
+        "resistor": poly & region(layout, top, POLY_RESISTOR),
+        "capacitor": region(layout, top, MIM),
+    }
 
 
 def arrays(top):
@@ -137,10 +149,32 @@ def span(row):
     return min(unit.box.left for unit in row), max(unit.box.right for unit in row)
 
 
-def array_dummies(label, units, dbu):
-    if all(unit.role == "dummy" for unit in units):
-        raise LayoutCheckError(f"{label} has no active unit")
+def kind(units, found):
+    """The one kind of device that the array's units hold."""
+    kinds = set()
+    for unit in units:
+        box = db.Region(unit.box)
+        held = [name for name, shapes in found.items() if not shapes.inside(box).is_empty()]
+        if len(held) != 1:
+            return None
+        kinds.update(held)
+    return kinds.pop() if len(kinds) == 1 else None
+
+
+def end_dummies(label, grouped):
+    findings = []
+    for number, row in enumerate(grouped, 1):
+        for end, unit in (("left end", row[0]), ("right end", row[-1])):
+            if unit.role != "dummy":
+                findings.append(f"dummy row missing: {label}: row {number} {end} is {unit.name}, not a dummy")
+    return findings
+
+
+def array_dummies(label, units, dbu, device_kind="transistor"):
+    """Resistor rows need a dummy at each end; transistor and capacitor arrays also a dummy row below and above."""
     grouped = rows(units)
+    if device_kind == "resistor":
+        return end_dummies(label, grouped)
     if len(grouped) < 3:
         return [f"dummy row missing: {label}: {len(grouped)} rows, the array needs a dummy row below and above"]
 
@@ -168,21 +202,20 @@ def array_dummies(label, units, dbu):
             where_to = "under" if side == "below" else "over"
             findings.append(f"dummy row missing: {label}: row {number} ({side}) has no unit {where_to} {', '.join(uncovered)}")
 
-    for number, row in enumerate(grouped, 1):
-        for end, unit in (("left end", row[0]), ("right end", row[-1])):
-            if unit.role != "dummy":
-                findings.append(f"dummy row missing: {label}: row {number} {end} is {unit.name}, not a dummy")
-    return findings
+    return findings + end_dummies(label, grouped)
 
 
 def check_layout(path):
     layout, top = read(path)
     dbu = layout.dbu
-    gates = region(layout, top, POLY) & region(layout, top, DIFF)
-    if gates.is_empty():
-        raise LayoutCheckError(f"{top.name} in {path} has no transistor")
+    found = devices(layout, top)
+    every = db.Region()
+    for shapes in found.values():
+        every += shapes
+    if every.is_empty():
+        raise LayoutCheckError(f"{top.name} in {path} has no transistor, resistor or MiM capacitor")
     holes = ring_holes(layout, top)
-    findings = cell_ring(top.name, gates, holes, dbu)
+    findings = cell_ring(top.name, every, holes, dbu)
 
     # arrays, one label per placement
     groups = arrays(top)
@@ -191,9 +224,16 @@ def check_layout(path):
         label = f"{cell} array {array}"
         if placements[(cell, array)] > 1:
             label += f" placed at ({trans.disp.x * dbu:.3f}, {trans.disp.y * dbu:.3f}) um"
-        findings += array_ring(label, units, gates, holes, dbu)
-        findings += array_dummies(label, units, dbu)
-    return Report(top.name, gates.count(), len(groups), findings)
+        findings += array_ring(label, units, every, holes, dbu)
+        active = [unit for unit in units if unit.role != "dummy"]
+        if not active:
+            raise LayoutCheckError(f"{label} has no active unit")
+        device_kind = kind(active, found)
+        if device_kind is None:
+            findings.append(f"dummy row missing: {label}: its active units do not each hold one device of one kind")
+            continue
+        findings += array_dummies(label, units, dbu, device_kind)
+    return Report(top.name, every.count(), len(groups), findings)
 
 
 def check_file(path):

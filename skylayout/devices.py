@@ -94,23 +94,24 @@ def internal(value):
     return int(round(value / GRID))
 
 
-def place(script, name, unit, x, y):
-    """Draw a kit transistor with its box's lower left corner at (x, y)."""
-    x, y = snap(x), snap(y)
-    instance = Instance(name, unit, x, y)
-    box = instance.box
-    expected = " ".join(str(internal(value)) for value in (box.x0, box.y0, box.x1, box.y1))
-    script.add(f"box {x:.3f}um {y:.3f}um {x:.3f}um {y:.3f}um")
-    script.add(
-        f"magic::gencell sky130::{KIT_PREFIX}{unit.device} {name} "
-        f"w {unit.w:.3f} l {unit.l:.3f} nf 1 guard 0"
-    )
+def generate(script, device, name, parameters, box):
+    """Call the kit generator with the box's lower left corner as origin.
 
-    # Fail on a kit drawing whose box differs from the one that routing assumes.
+    The script fails with a Tcl error when the kit's drawing has another box than the one that routing assumes.
+    """
+    expected = " ".join(str(internal(value)) for value in (box.x0, box.y0, box.x1, box.y1))
+    script.add(f"box {box.x0:.3f}um {box.y0:.3f}um {box.x0:.3f}um {box.y0:.3f}um")
+    script.add(f"magic::gencell sky130::{KIT_PREFIX}{device} {name} {parameters}")
     script.add(
         f'if {{[box values] ne "{expected}"}} '
         f'{{error "{name}: kit device box is [box values], expected {expected}"}}'
     )
+
+
+def place(script, name, unit, x, y):
+    """Draw a kit transistor with its box's lower left corner at (x, y)."""
+    instance = Instance(name, unit, snap(x), snap(y))
+    generate(script, unit.device, name, f"w {unit.w:.3f} l {unit.l:.3f} nf 1 guard 0", instance.box)
     return instance
 
 

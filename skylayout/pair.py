@@ -224,63 +224,87 @@ class Pair:
         return self.array.ring
 
 
-NETS = ("DA", "DB", "GA", "GB", "S")
+@dataclass(frozen=True)
+class Wiring:
+    """Nets of each side's drains and gates, and the gate pad that each side uses."""
+
+    nets: tuple
+    drains: tuple
+    drain: dict
+    gate: dict
+    pad: dict
+    source: str = "S"
 
 
-def pair(script, name, unit, units, arrangement="centroid", rows=2, order="ABBA", body="B"):
-    """A source-coupled matched pair of units per side, routed to trunks on third metal at its right.
+PAIR_WIRING = Wiring(
+    nets=("DA", "DB", "GA", "GB", "S"),
+    drains=("DA", "DB"),
+    drain={"a": "DA", "b": "DB"},
+    gate={"a": "GA", "b": "GB"},
+    pad={"a": "bottom", "b": "top"},
+)
+NETS = PAIR_WIRING.nets
+
+
+def route(script, array, wiring):
+    """Buses on second metal along every active row and one trunk a net on third metal at the array's right.
 
     Each unit's left strip is its source and its right strip its drain, so every unit conducts the
-    same way. Ports are DA, DB, GA, GB and S on the trunks and the body on the ring.
+    same way. The two drain buses swap levels from row to row, so that both drain nets see alike wiring.
     """
-    if unit.w < BUS_WIDTH_MIN:
-        raise LayoutError(f"{name}: units of w {unit.w} um leave no room for three buses; the pair needs w of {BUS_WIDTH_MIN} um or more")
-    letters = pattern(arrangement, units, units, rows, order)
-    array = place_rows(script, name, {"A": unit, "B": unit}, letters, check_centroid=order == "ABBA")
-    outline = array.outline
-
-    # buses on second metal
-    buses = {net: [] for net in NETS}
+    buses = {net: [] for net in wiring.nets}
     for index, row in enumerate(array.active_rows):
         first = row[0].instance
         low, high = first.left.y0, first.left.y1
         levels = [low + (high - low) * share for share in (1 / 6, 3 / 6, 5 / 6)]
-        drains = ("DA", "DB") if index % 2 == 0 else ("DB", "DA")
-        y_of = {drains[0]: levels[0], "S": levels[1], drains[1]: levels[2]}
+        lower, upper = wiring.drains if index % 2 == 0 else wiring.drains[::-1]
+        y_of = {lower: levels[0], wiring.source: levels[1], upper: levels[2]}
+        gate_levels = {}
         for member in row:
             unit_drawn = member.instance
-            drain = "DA" if member.side == "a" else "DB"
-            via1(script, unit_drawn.left.cx, snap(y_of["S"]))
-            via1(script, unit_drawn.right.cx, snap(y_of[drain]))
-            if member.side == "a":
-                pad = unit_drawn.bottom
-                via1(script, pad.cx, snap(pad.cy))
-                y_of.setdefault("GA", pad.cy)
-            else:
-                pad = unit_drawn.top
-                via1(script, pad.cx, snap(pad.cy))
-                y_of.setdefault("GB", pad.cy)
+            via1(script, unit_drawn.left.cx, snap(y_of[wiring.source]))
+            via1(script, unit_drawn.right.cx, snap(y_of[wiring.drain[member.side]]))
+            pad = getattr(unit_drawn, wiring.pad[member.side])
+            via1(script, pad.cx, snap(pad.cy))
+            gate_levels.setdefault((wiring.gate[member.side], snap(pad.cy)), None)
         for net, y in y_of.items():
             buses[net].append(snap(y))
+        for net, y in gate_levels:
+            buses[net].append(y)
 
-    # trunks on third metal, right of the array
     trunks = {}
+    outline = array.outline
     x_trunk = snap(outline.x1 + TRUNK_CLEAR)
-    for net in NETS:
+    x_left = min(member.instance.left.cx for row in array.active_rows for member in row) - STRAP / 2
+    for net in wiring.nets:
         ys = buses[net]
-        x_left = min(member.instance.left.cx for row in array.active_rows for member in row) - STRAP / 2
         for y in ys:
             hstrap(script, "metal2", x_left, x_trunk + VIA2_PAD / 2, y)
             via2(script, x_trunk, y)
         trunks[net] = vstrap(script, "metal3", x_trunk, min(ys) - VIA2_PAD, max(ys) + VIA2_PAD)
         x_trunk = snap(x_trunk + TRUNK_PITCH)
+    return trunks
 
-    # ring, dummies and ports
+
+def finish(script, array, trunks, body, family):
+    """Ring, tied dummies and ports: one on each trunk, then the body on the ring."""
     surround(script, array, extra=list(trunks.values()))
     tie_dummies(script, array)
     ports = {}
-    for index, net in enumerate(NETS, start=1):
-        trunk = trunks[net]
+    for index, (net, trunk) in enumerate(trunks.items(), start=1):
         ports[net] = port(script, net, "metal3", Rect(trunk.x0, trunk.cy - 0.2, trunk.x1, trunk.cy + 0.2), index)
-    ports[body] = port(script, body, "metal1", array.ring.label, len(NETS) + 1, use="ground" if unit.family == "n" else "power")
-    return Pair(array, ports)
+    ports[body] = port(script, body, "metal1", array.ring.label, len(trunks) + 1, use="ground" if family == "n" else "power")
+    return ports
+
+
+def pair(script, name, unit, units, arrangement="centroid", rows=2, order="ABBA", body="B"):
+    """A source-coupled matched pair of units per side, routed to trunks on third metal at its right.
+
+    Ports are DA, DB, GA, GB and S on the trunks and the body on the ring.
+    """
+    if unit.w < BUS_WIDTH_MIN:
+        raise LayoutError(f"{name}: units of w {unit.w} um leave no room for three buses; the pair needs w of {BUS_WIDTH_MIN} um or more")
+    letters = pattern(arrangement, units, units, rows, order)
+    array = place_rows(script, name, {"A": unit, "B": unit}, letters, check_centroid=order == "ABBA")
+    trunks = route(script, array, PAIR_WIRING)
+    return Pair(array, finish(script, array, trunks, body, unit.family))

@@ -151,6 +151,109 @@ def _pair(name, table, path):
     return PairInstance(name, device, arrangement, rows, order)
 
 
+RESISTOR_WIDTH = {
+    "res_xhigh_po_0p35": 0.35,
+    "res_xhigh_po_0p69": 0.69,
+    "res_xhigh_po_1p41": 1.41,
+    "res_xhigh_po_2p85": 2.85,
+    "res_xhigh_po_5p73": 5.73,
+}
+RESISTOR_LENGTH_MIN = 0.5
+CONNECTIONS = ("series", "parallel")
+CAPACITOR_SIDE = (2.0, 30.0)
+
+
+@dataclass(frozen=True)
+class MirrorInstance:
+    name: str
+    device: Device
+    ratio: int
+    arrangement: str
+    rows: int
+    order: str
+
+    @property
+    def units(self):
+        return self.device.units
+
+
+@dataclass(frozen=True)
+class ResistorInstance:
+    name: str
+    device: str
+    w: float
+    l: float
+    units: int
+    connection: str
+    rows: int
+
+
+@dataclass(frozen=True)
+class CapacitorInstance:
+    name: str
+    device: str
+    w: float
+    l: float
+    units: int
+    rows: int
+
+
+def _whole(name, table, key, path, default=None, least=1):
+    value = table.get(key, default)
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ParameterError(f"{path}: [{name}] {key} must be a whole number, not {value!r}")
+    if value < least:
+        raise ParameterError(f"{path}: [{name}] {key} must be at least {least}, not {value}")
+    return value
+
+
+def _number(name, table, key, path):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParameterError(f"{path}: [{name}] needs a number {key}, not {value!r}")
+    return float(value)
+
+
+def _mirror(name, table, path):
+    pair = _pair(name, table, path)
+    ratio = _whole(name, table, "ratio", path)
+    return MirrorInstance(name, pair.device, ratio, pair.arrangement, pair.rows, pair.order)
+
+
+def _resistor(name, table, path):
+    device = table.get("device")
+    if device not in RESISTOR_WIDTH:
+        raise ParameterError(f"{path}: [{name}] device {device!r} is not one of {', '.join(RESISTOR_WIDTH)}")
+    w, l = _number(name, table, "w", path), _number(name, table, "l", path)
+    if abs(w - RESISTOR_WIDTH[device]) > 1e-9:
+        raise ParameterError(f"{path}: [{name}] {device} is drawn {RESISTOR_WIDTH[device]} um wide, not {w} um")
+    if l < RESISTOR_LENGTH_MIN:
+        raise ParameterError(f"{path}: [{name}] l = {l} um is under {RESISTOR_LENGTH_MIN} um")
+    connection = table.get("connection", "series")
+    if connection not in CONNECTIONS:
+        raise ParameterError(f"{path}: [{name}] connection {connection!r} is not one of {', '.join(CONNECTIONS)}")
+    units = _whole(name, table, "units", path)
+    rows = _whole(name, table, "rows", path, default=1)
+    return ResistorInstance(name, device, w, l, units, connection, rows)
+
+
+def _capacitor(name, table, path):
+    device = table.get("device")
+    if device != "cap_mim_m3_1":
+        raise ParameterError(f"{path}: [{name}] device {device!r} is not cap_mim_m3_1")
+    w, l = _number(name, table, "w", path), _number(name, table, "l", path)
+    low, high = CAPACITOR_SIDE
+    for key, value in (("w", w), ("l", l)):
+        if not low <= value <= high:
+            raise ParameterError(f"{path}: [{name}] {key} = {value} um lies outside the kit's {low} to {high} um")
+    units = _whole(name, table, "units", path)
+    rows = _whole(name, table, "rows", path, default=2)
+    return CapacitorInstance(name, device, w, l, units, rows)
+
+
+KINDS = (("pair_", _pair), ("mirror", _mirror), ("res_", _resistor), ("mim_", _capacitor))
+
+
 def read_primitives(path):
     """The primitives' test instances, by name."""
     path = Path(path)
@@ -159,9 +262,13 @@ def read_primitives(path):
     for name, table in data.items():
         if name == "kit":
             continue
-        if not name.startswith("pair_"):
-            raise ParameterError(f"{path}: [{name}] is no known test instance; names start with pair_")
-        instances[name] = _pair(name, table, path)
+        if not isinstance(table, dict):
+            raise ParameterError(f"{path}: {name} must be a table")
+        reader = next((reader for prefix, reader in KINDS if name.startswith(prefix)), None)
+        if reader is None:
+            prefixes = ", ".join(prefix for prefix, _ in KINDS)
+            raise ParameterError(f"{path}: [{name}] is no known test instance; names start with {prefixes}")
+        instances[name] = reader(name, table, path)
     if not instances:
         raise ParameterError(f"{path}: no test instances")
     return instances

@@ -15,6 +15,12 @@ STRAP = 0.4
 VIA2 = 0.28
 VIA2_PAD = 0.4
 
+# Magic's via3 type is the 0.2 um cut with a 0.06 um border; via4 is the 0.8 um cut with 0.19 um.
+VIA3 = 0.32
+VIA3_PAD = 0.4
+VIA4 = 1.18
+VIA4_PAD = 1.6
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
@@ -96,6 +102,21 @@ def via2(script, x, y):
     paint(script, "metal2", pad)
     paint(script, "metal3", pad)
     paint(script, "via2", Rect.around(x, y, VIA2))
+    return pad
+
+
+def via3(script, x, y):
+    pad = Rect.around(x, y, VIA3_PAD)
+    paint(script, "metal3", pad)
+    paint(script, "metal4", pad)
+    paint(script, "via3", Rect.around(x, y, VIA3))
+    return pad
+
+
+def via4(script, x, y):
+    paint(script, "metal4", Rect.around(x, y, VIA4))
+    pad = paint(script, "metal5", Rect.around(x, y, VIA4_PAD))
+    paint(script, "via4", Rect.around(x, y, VIA4))
     return pad
 
 

@@ -11,10 +11,17 @@ ROLES = {"d": "dummy", "a": "a", "b": "b"}
 CLEAN = ["dddd", "daad", "dbbd", "dddd"]
 
 
-def device(layout, name, width=1.0, height=2.0):
+def device(layout, name, width=1.0, height=2.0, kind="transistor"):
     cell = layout.create_cell(name)
-    cell.shapes(layout.layer(65, 20)).insert(db.DBox(0, 0.3, width, height - 0.3))
-    cell.shapes(layout.layer(66, 20)).insert(db.DBox(width / 2 - 0.1, 0, width / 2 + 0.1, height))
+    body = db.DBox(width / 2 - 0.1, 0, width / 2 + 0.1, height)
+    if kind == "transistor":
+        cell.shapes(layout.layer(65, 20)).insert(db.DBox(0, 0.3, width, height - 0.3))
+        cell.shapes(layout.layer(66, 20)).insert(body)
+    elif kind == "resistor":
+        cell.shapes(layout.layer(66, 20)).insert(body)
+        cell.shapes(layout.layer(66, 13)).insert(db.DBox(0, 0.3, width, height - 0.3))
+    else:
+        cell.shapes(layout.layer(89, 44)).insert(db.DBox(0.1, 0.1, width - 0.1, height - 0.1))
     return cell
 
 
@@ -59,13 +66,16 @@ def around(rows, margin=0.5):
     return -margin, -margin, (len(rows[0]) - 1) * PITCH_X + 1.0 + margin, (len(rows) - 1) * PITCH_Y + 2.0 + margin
 
 
-def layout_of(rows=CLEAN, common_ring=True, sizes=None):
+def layout_of(rows=CLEAN, common_ring=True, sizes=None, kind="transistor", kinds=None):
     """A top with one array, where sizes gives some units another width and height, centred on the row."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("TOP")
-    unit = device(layout, "unit")
+    unit = device(layout, "unit", kind=kind)
     for name, x, y in grid(rows):
+        if kinds and name in kinds:
+            place(top, device(layout, name, kind=kinds[name]), name, x, y)
+            continue
         if sizes and name in sizes:
             width, height = sizes[name]
             place(top, device(layout, name, width, height), name, x, y + 1.0 - height / 2)
@@ -199,6 +209,46 @@ def test_narrow_dummy_beside_unit_centre(tmp_path, narrow, passes):
 def test_unequal_heights_cluster_as_one_row(tmp_path):
     layout, _, _ = layout_of(sizes={"pair__a0": (1.0, 1.2), "pair__a1": (1.0, 2.8)})
     assert findings(tmp_path, layout) == []
+
+
+def test_resistor_row_needs_no_dummy_rows(tmp_path):
+    layout, _, _ = layout_of(["dabbad"], kind="resistor")
+    assert findings(tmp_path, layout) == []
+
+
+@pytest.mark.parametrize(
+    "rows, expected",
+    [
+        (["abbad"], "row 1 left end is pair__a0, not a dummy"),
+        (["dabbadd", "dbaab"], "row 2 right end is pair__b3, not a dummy"),
+    ],
+)
+def test_resistor_row_without_end_dummy_fails(tmp_path, rows, expected):
+    layout, _, _ = layout_of(rows, kind="resistor")
+    assert findings(tmp_path, layout) == [f"dummy row missing: TOP array pair: {expected}"]
+
+
+def test_capacitor_array_passes(tmp_path):
+    layout, _, _ = layout_of(kind="capacitor")
+    assert findings(tmp_path, layout) == []
+
+
+def test_capacitor_array_needs_dummy_rows(tmp_path):
+    layout, _, _ = layout_of(["daad", "dbbd", "dddd"], kind="capacitor")
+    assert "dummy row missing: TOP array pair: row 1 (below) holds active units pair__a0, pair__a1" in findings(tmp_path, layout)
+
+
+@pytest.mark.parametrize("kind", ["resistor", "capacitor"])
+def test_resistors_and_capacitors_need_a_ring(tmp_path, kind):
+    layout, _, _ = layout_of(kind=kind, common_ring=False)
+    found = findings(tmp_path, layout)
+    assert found[0] == "guard ring missing: TOP: 16 devices lie inside no closed tap ring, the first at (0.500, 1.000) um"
+
+
+@pytest.mark.parametrize("first, second", [("resistor", "transistor"), ("transistor", "resistor")])
+def test_mixed_kinds_in_one_array_fail(tmp_path, first, second):
+    layout, _, _ = layout_of(kind=first, kinds={"pair__b1": second})
+    assert findings(tmp_path, layout) == ["dummy row missing: TOP array pair: its active units do not each hold one device of one kind"]
 
 
 def no_cell(path):

@@ -8,7 +8,10 @@ import pytest
 from skylayout import check
 
 ROOT = Path(__file__).resolve().parents[1]
-PRIMITIVES = ("pair_interdigitated", "pair_centroid", "pair_pfet")
+PRIMITIVES = ("pair_interdigitated", "pair_centroid", "pair_pfet", "mirror", "res_array", "mim_array")
+
+# Resistor rows need only their end dummies.
+WITH_DUMMY_ROWS = tuple(name for name in PRIMITIVES if name != "res_array") + ("lvref",)
 
 
 @pytest.fixture(scope="module")
@@ -105,7 +108,7 @@ def test_ring_gap_fails(built, name, tmp_path):
     assert any(finding.startswith("guard ring missing") for finding in found)
 
 
-@pytest.mark.parametrize("name", PRIMITIVES + ("lvref",))
+@pytest.mark.parametrize("name", WITH_DUMMY_ROWS)
 def test_dummy_row_removed_fails(built, name, tmp_path):
     layout, top = load(built / f"{name}.gds")
     for instance in dummy_rows(top):
@@ -114,7 +117,7 @@ def test_dummy_row_removed_fails(built, name, tmp_path):
     assert any(finding.startswith("dummy row missing") for finding in found)
 
 
-@pytest.mark.parametrize("name", PRIMITIVES + ("lvref",))
+@pytest.mark.parametrize("name", WITH_DUMMY_ROWS)
 def test_dummy_missing_inside_dummy_row_fails(built, name, tmp_path):
     layout, top = load(built / f"{name}.gds")
     row = sorted(dummy_rows(top), key=lambda instance: instance.bbox().left)
@@ -139,7 +142,7 @@ def run_check(*paths):
 def test_command_passes_built_layouts(built):
     result = run_check(*(built / f"{name}.gds" for name in PRIMITIVES + ("lvref",)))
     assert result.returncode == 0, result.stdout + result.stderr
-    assert result.stdout.count("layout check PASS") == 4
+    assert result.stdout.count("layout check PASS") == len(PRIMITIVES) + 1
 
 
 def test_command_fails_missing_gds(built, tmp_path):

@@ -84,7 +84,7 @@ def test_rows_off_centre_refused():
 
 def test_project_instances_read():
     instances = read_primitives(PRIMITIVES)
-    assert set(instances) == {"pair_interdigitated", "pair_centroid", "pair_pfet"}
+    assert set(instances) == {"pair_interdigitated", "pair_centroid", "pair_pfet", "mirror", "res_array", "mim_array"}
     assert instances["pair_centroid"].rows == 2
     assert instances["pair_interdigitated"].units == 4
 
@@ -105,11 +105,33 @@ def variant(tmp_path, old, new):
         ('order = "ABBA"', 'order = "AABB"', "order"),
         ('arrangement = "centroid"', 'arrangement = "diagonal"', "arrangement"),
         ("units = 4\narrangement = \"centroid\"", "units = 4.5\narrangement = \"centroid\"", "whole number"),
-        ("[pair_centroid]", "[mirror_centroid]", "no known test instance"),
+        ("[pair_centroid]", "[ladder_centroid]", "no known test instance"),
         ('device = "nfet_01v8"\nw = 4.0\nl = 1.0\nunits = 4\narrangement = "centroid"', 'device = "nokit_fet"\nw = 4.0\nl = 1.0\nunits = 4\narrangement = "centroid"', "not one of"),
     ],
 )
 def test_bad_instances_refused(tmp_path, old, new, message):
+    with pytest.raises(ParameterError, match=message):
+        read_primitives(variant(tmp_path, old, new))
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("ratio = 4", "ratio = 0", "at least 1"),
+        ("ratio = 4", "ratio = 4.5", "whole number"),
+        ("ratio = 4\n", "", "whole number"),
+        ('device = "res_xhigh_po_0p35"', 'device = "nokit_resistor"', "not one of"),
+        ("w = 0.35", "w = 0.5", "drawn 0.35 um wide"),
+        ("l = 10.0", "l = 0.49", "under 0.5 um"),
+        ('connection = "series"', 'connection = "ladder"', "not one of"),
+        ("units = 4\nconnection", "units = 0\nconnection", "at least 1"),
+        ('device = "cap_mim_m3_1"', 'device = "cap_mim_m3_2"', "not cap_mim_m3_1"),
+        ("w = 5.0", "w = 1.99", "outside"),
+        ("l = 5.0", "l = 30.01", "outside"),
+        ("l = 5.0", 'l = "five"', "needs a number"),
+    ],
+)
+def test_bad_mirror_resistor_and_capacitor_refused(tmp_path, old, new, message):
     with pytest.raises(ParameterError, match=message):
         read_primitives(variant(tmp_path, old, new))
 
@@ -133,10 +155,10 @@ def generate(*arguments):
 
 
 def test_generator_refuses_unknown_instance(tmp_path):
-    gds = tmp_path / "mirror.gds"
-    result = generate(PRIMITIVES, "mirror", gds)
+    gds = tmp_path / "ladder.gds"
+    result = generate(PRIMITIVES, "ladder", gds)
     assert result.returncode == 1
-    assert "no test instance mirror" in result.stderr
+    assert "no test instance ladder" in result.stderr
     assert not gds.exists()
 
 

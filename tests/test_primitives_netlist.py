@@ -84,3 +84,50 @@ def test_missing_file_is_refused(tmp_path):
     assert result.returncode == 1
     assert "no such parameter file" in result.stderr
     assert not output.exists()
+
+
+def test_mirror_netlist(tmp_path):
+    instance = read_primitives(PARAMETERS)["mirror"]
+    output = tmp_path / "mirror.spice"
+    result = generate(PARAMETERS, "mirror", output)
+    assert result.returncode == 0, result.stderr
+
+    cell = subcircuits(output)["mirror"]
+    assert cell["ports"] == ["IN", "OUT", "S", "B"]
+    nodes = [device["nodes"] for device in cell["devices"]]
+    assert nodes.count(["IN", "IN", "S", "B"]) == instance.units
+    assert nodes.count(["OUT", "IN", "S", "B"]) == instance.units * instance.ratio
+    assert len(nodes) == instance.units * (1 + instance.ratio)
+
+
+def test_resistor_netlist_chains_each_half(tmp_path):
+    instance = read_primitives(PARAMETERS)["res_array"]
+    output = tmp_path / "res_array.spice"
+    result = generate(PARAMETERS, "res_array", output)
+    assert result.returncode == 0, result.stderr
+
+    cell = subcircuits(output)["res_array"]
+    assert cell["ports"] == ["PA", "NA", "PB", "NB", "SUB"]
+    assert all(device["model"] == "sky130_fd_pr__res_xhigh_po_0p35" for device in cell["devices"])
+    assert all(float(device["params"]["l"]) == instance.l for device in cell["devices"])
+    ends = sorted(tuple(device["nodes"]) for device in cell["devices"])
+    expected = []
+    for side in "AB":
+        nodes = [f"P{side}"] + [f"{side}{index}" for index in range(1, instance.units)] + [f"N{side}"]
+        expected += [(first, second, "SUB") for first, second in zip(nodes, nodes[1:])]
+    assert ends == sorted(expected)
+
+
+def test_capacitor_netlist(tmp_path):
+    instance = read_primitives(PARAMETERS)["mim_array"]
+    output = tmp_path / "mim_array.spice"
+    result = generate(PARAMETERS, "mim_array", output)
+    assert result.returncode == 0, result.stderr
+
+    cell = subcircuits(output)["mim_array"]
+    assert cell["ports"] == ["PA", "NA", "PB", "NB", "SUB"]
+    nodes = [device["nodes"] for device in cell["devices"]]
+    assert nodes.count(["PA", "NA"]) == instance.units
+    assert nodes.count(["PB", "NB"]) == instance.units
+    assert all(device["model"] == "sky130_fd_pr__cap_mim_m3_1" for device in cell["devices"])
+    assert all(float(device["params"]["w"]) == instance.w for device in cell["devices"])

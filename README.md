@@ -52,6 +52,6 @@ The set-up needs `python3` to be Python 3.11 or 3.12. hdl21 7.0.0 and sky130-hdl
 
 The buffered gate exists at schematic level beside the signed-off cell. generators/lvref_buffered.py writes build/netlist/lvref_buffered.spice from params/lvref_buffered.toml, and `make startup-study` runs the project's benches and its own test tops on it and writes doc/lvref_startup.md. It exits with an error while any budget of the plan is missed, and it misses the core current over C_X, as the design note "lvref with the buffered gate" explains. The study is not part of `make test`, and its tests in tests/test_startup_study.py run one operating point and one return ratio of the top on every CI run.
 
-The user page "skylayout primitives" under doc/ shows how to draw a pair and a ring, and describes the layout check and the test instances.
+The user page "skylayout primitives" under doc/ shows how to draw a pair, a mirror, a resistor array, a capacitor array and a ring, and describes the layout check, the test instances and their figures.
 
-`make views` writes build/netlist/lvref.spice, build/netlist/lvref_buffered.spice, build/gds/lvref.gds and build/lef/lvref.lef from a clean clone, and the netlist and GDS of each primitive test instance (pair_interdigitated, pair_centroid and pair_pfet). Nothing under build/ is committed. The LEF abstract is also kept under views/, and the sign-off checks that the committed copy equals the one just built, so a layout change needs `cp build/lef/lvref.lef views/lvref.lef`.
+`make views` writes build/netlist/lvref.spice, build/netlist/lvref_buffered.spice, build/gds/lvref.gds and build/lef/lvref.lef from a clean clone, and the netlist and GDS of each primitive test instance (pair_interdigitated, pair_centroid, pair_pfet, mirror, res_array and mim_array). Nothing under build/ is committed. The LEF abstract is also kept under views/, and the sign-off checks that the committed copy equals the one just built, so a layout change needs `cp build/lef/lvref.lef views/lvref.lef`.
