@@ -188,3 +188,66 @@ The first review drew ten faults at random (seed 20261225), applied each to a co
      - Both start-up decks print no settle time when VREF never leaves the 1% band or is still outside it at the end of the longest run, so the row fails for want of a figure. tests/test_startup_decks.py checks this on a stand-in waveform. The record does not say which via was removed, so we did not rebuild this fault.
 
 Without a fault, ``signoff sim signoff/lvref.toml disable`` at each locked corner read VREF at most 0.00087 mV (at ss_cold) and the supply current at most 0.0067 nA (at ff_hot). As a second simulation of the current, the off bench's operating point with EN low gave 0.00036 nA at tt and 0.0067 nA at ff_hot, within 2% of the disable bench's settled transient, and 3.4e-6 nA against 3.7e-6 nA at ss_cold.
+
+Review of the schematic buffered gate and of the low-supply revision
+--------------------------------------------------------------------
+
+These reviews ran the schematic buffered gate at cases its own study does not cover, and drew ten faults at random (seed 20261226) against the signed-off bare core. The rows below are the four findings that concern the benches, the minimum VDD and the fault draw. The figures named come from ``signoff run signoff/lvref.toml`` on the change that added the rows, on the extracted bare core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - K5
+     - The supply bench's first 95% crossing read 0.585 V to 0.618 V for the buffered gate, on the way up to a peak of VREF, while VREF stayed within 5% of its 1.8 V value only above 0.871 V to 0.965 V.
+     - serious
+     - The supply bench keeps vmin and also prints vmin_band, the lowest VDD above which VREF stays within 5% of its 1.8 V value, and the peak of VREF. A VREF that is outside the band one step below 1.8 V prints no vmin_band. Our row vmin_band holds it to 1.0 V. On the extracted bare core it reads 0.749 V at tt, 0.703 V at ss_cold and 0.799 V at ff_hot, equal to vmin within 1 uV, since this VREF does not overshoot.
+     - The row vmin_band at every corner, and tests/test_supply_bench.py on stand-ins that rise monotonically, overshoot above or dip below the band, enter it just past 1.0 V, or leave it at the top of the sweep.
+   * - K7
+     - Five faults of the draw passed every check that judges the circuit. These were three bench edits, M2 with 6 units in place of 8 (TC 124 ppm/C) and one missing M2 drain via.
+     - serious
+     - characterise/conformance.py holds every deck under benches/lvref to the words of its rows, and the parameter file to the sizes that the committed pair study chose. Each survivor except the via is a planted patch that the test applies to a copy. The off bench also prints VREF with EN low under our row off_vref, at most 10 mV. With that bench's EN tied high, ``signoff sim signoff/lvref.toml off`` read 140.8 mV to 152.9 mV over the three corners.
+     - tests/test_conformance.py with the planted patches bench_temperature_cut, bench_disable_unloaded, bench_off_enabled and m2_six_units. The missing via stays open as missing:unit_contacts.
+   * - L4
+     - A start-up band of 2% and a temperature sweep of one 125 C step both passed a test that held only spans, loads and EN levels.
+     - serious
+     - The same test holds the 1% band of the start-up and restart decks, the 1 us ramps of VDD and EN, a temperature step of at most 1 C, the supply sweep's end at 1.8 V, the disable deck's read 10 us after EN has fallen and the 95% of vmin. The values come from the rows' own words, and a row without them fails the test.
+     - tests/test_conformance.py with the planted patches bench_band_two_percent, bench_ramp_ten_us, bench_temperature_step, bench_disable_late_read and bench_vmin_ninety, and cases just inside and just past each bound.
+   * - L5
+     - The revision computed a settled figure under the name vmin, so the table would have printed it as the paper's.
+     - moderate
+     - vmin stays the first crossing of 95%, as the specification defines it. vmin_band stands beside it under its own name and row.
+     - The rows vmin and vmin_band, and the planted patch bench_vmin_ninety.
+
+Fault draw of the schematic-gate review
+---------------------------------------
+
+The record of this draw names five of its ten faults, the five that passed every check that judges the circuit. It counts six faults as caught by LVS or a specification row, which with the five makes eleven, so the record does not add up, and it does not name the caught ones. We list the five it names and did not repeat the draw.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Drawn fault
+     - What caught it in the draw
+     - What catches it now
+   * - Temperature sweep cut at 27 C
+     - Nothing. TC read 38 ppm/C in place of 43 ppm/C.
+     - tests/test_conformance.py with the planted patch bench_temperature_cut.
+   * - Disable bench without its 2 pF load
+     - Nothing.
+     - tests/test_conformance.py with the planted patch bench_disable_unloaded.
+   * - Off bench with EN high
+     - Only the stretch leakage row read it.
+     - tests/test_conformance.py with the planted patch bench_off_enabled, and our row off_vref, which that bench misses at all three corners.
+   * - M2 with 6 units in place of 8
+     - Only the comparison of the committed LEF, and nothing once the LEF was rebuilt. TC read 124 ppm/C, under the 150 ppm/C row.
+     - tests/test_conformance.py with the planted patch m2_six_units, which holds the parameter file to the pair study's choice.
+   * - One M2 drain via missing
+     - Only the comparison of the committed LEF. The drain still reaches VREF through the metal1 bar.
+     - Nothing yet. It stays open as missing:unit_contacts, for the layout check's comparison of matched units.

@@ -8,8 +8,8 @@ cload vref 0 2p
 set num_threads=1
 op
 
-let vref_off = v(vref)
+let vref_off_mv = abs(v(vref)) * 1e3
 let ileak_na = -i(vdd) * 1e9
-print vref_off ileak_na
+print vref_off_mv ileak_na
 .endc
 .end

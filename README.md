@@ -48,7 +48,7 @@ The set-up needs `python3` to be Python 3.11 or 3.12. hdl21 7.0.0 and sky130-hdl
 | characterise | the ngspice runner, the design equations, the return ratio, the lvref pair study and the start-up study |
 | doc | the design review table, the design notes, the primitives' user page, and the studies' reports, plot and layout pictures |
 
-`make characterise` writes the lvref pair study to doc/lvref_study.md and its plot to doc/lvref_tc_lratio.png. It does not touch params/lvref.toml. The study prints the sizes it chose, and we copy them into the parameter file by hand. `make comparison` prints the conventional against low-voltage table at tt, and `make test` runs it on every CI run without gating on it.
+`make characterise` writes the lvref pair study to doc/lvref_study.md and its plot to doc/lvref_tc_lratio.png. It does not touch params/lvref.toml. The study prints the sizes it chose, and we copy them into the parameter file by hand. tests/test_conformance.py fails while M1 and M2 in params/lvref.toml differ from the sizes in the committed study report, and while a deck under benches/lvref differs from the ramp, load, band, sweep, EN level or read time that its rows state. `.venv/bin/python -m characterise.conformance` prints the same findings. `make comparison` prints the conventional against low-voltage table at tt, and `make test` runs it on every CI run without gating on it.
 
 The buffered gate exists at schematic level beside the signed-off cell. generators/lvref_buffered.py writes build/netlist/lvref_buffered.spice from params/lvref_buffered.toml, and `make startup-study` runs the project's benches and its own test tops on it and writes doc/lvref_startup.md. It exits with an error while any budget of the plan is missed, and it misses the core current over C_X, as the design note "lvref with the buffered gate" explains. The study is not part of `make test`, and its tests in tests/test_startup_study.py run one operating point and one return ratio of the top on every CI run.
 

@@ -85,7 +85,7 @@ With EN low the inverter turns both headers off and pulls VDDA, VREF and X to VS
 
 An lvt header for VDDA leaked 5.9 nA with EN low at ff_hot in a study run on uncommitted code, so the header is a pfet_01v8 of 10/0.5, which leaks 0.011 nA.
 
-Below about 0.85 V of VDD the pfet_01v8 header does not turn fully on and VDDA stays low. The bias then sits in deep subthreshold with its follower pulling PBIAS to VSS, the p-side conducts a little more than the mirror below it, and VREF rises to 0.34 V to 0.39 V before it comes back to its value. The supply bench takes the first VDD at which VREF reaches 95% of its final value, and it reads 0.585 V to 0.618 V, on the way up to that peak. The study also reports the VDD above which VREF stays within 5% of its final value, 0.871 V to 0.965 V. Both are inside the 1.0 V row, but the first figure does not describe the block, the second leaves only 35 mV at ff_hot, and the peak is a brown-out fault of its own. The layout issue should judge vmin with the second figure.
+Below about 0.85 V of VDD the pfet_01v8 header does not turn fully on and VDDA stays low. The bias then sits in deep subthreshold with its follower pulling PBIAS to VSS, the p-side conducts a little more than the mirror below it, and VREF rises to 0.34 V to 0.39 V before it comes back to its value. The supply bench takes the first VDD at which VREF reaches 95% of its final value, and it reads 0.585 V to 0.618 V, on the way up to that peak. The study also reports the VDD above which VREF stays within 5% of its final value, 0.871 V to 0.965 V. Both are inside the 1.0 V row, but the first figure does not describe the block, the second leaves only 35 mV at ff_hot, and the peak is a brown-out fault of its own. The supply bench of the signed-off cell now prints both. vmin stays the first crossing, as the specification defines it, and vmin_band, the second figure, has a row of our own at 1.0 V beside it. The bench also prints the peak of VREF.
 
 ## Second methods
 

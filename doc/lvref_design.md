@@ -38,6 +38,13 @@ These come from `signoff run signoff/lvref.toml` on the extracted layout whose c
 | minimum VDD | 0.749 V | 0.703 V | 0.799 V | at most 1.0 V |
 | start-up after a VDD step, 2 pF | 151 us | 16.2 ms | 12.9 us | at most 100 us |
 
+Two rows of our own came later, with figures from `signoff run signoff/lvref.toml` on the change that added them. vmin_band is the lowest VDD above which VREF stays within 5% of its value at 1.8 V. It guards the minimum VDD against a VREF that overshoots on its way up, which the first crossing cannot see. The off bench now prints VREF with EN low under a row of its own, so that a bench with EN left high fails. With the off bench's EN tied high, `signoff sim signoff/lvref.toml off` read 140.8 mV to 152.9 mV over the three corners. The supply bench's peak of VREF equalled its value at 1.8 V at all three corners, so the extracted core shows no overshoot.
+
+| Figure | tt, 1.8 V, 27 C | ss_cold, 1.2 V, -40 C | ff_hot, 1.8 V, 85 C | Limit |
+|---|---|---|---|---|
+| vmin_band | 0.749 V | 0.703 V | 0.799 V | at most 1.0 V |
+| VREF with EN low, 2 pF | 5.1e-7 mV | 6.6e-9 mV | 1.7e-6 mV | at most 10 mV |
+
 Sigma/mean of VREF over 40 samples at tt is 1.45% on the extracted netlist, against a limit of 2%. The area is 3321 um2, against 1697 um2 for the earlier layout without dummy rows. Most of the difference is the two dummy rows of large M2 units. Start-up is the one binding row that the block misses. It stays open in signoff/pending until the buffered gate is built.
 
 ## Choosing the pair
