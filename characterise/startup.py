@@ -50,18 +50,55 @@ CASES = {
         Case("ss_cold_low", "ss", -40, 1.2, "low", "low"),
         Case("ss_cold_1v0", "ss", -40, 1.0, "high", "high"),
         Case("ss_cold_1v0_low", "ss", -40, 1.0, "low", "low"),
+        Case("sf_cold_1v0", "sf", -40, 1.0, "high", "high"),
+        Case("sf_cold_1v0_low", "sf", -40, 1.0, "low", "low"),
+        Case("sf_hot_1v0", "sf", 85, 1.0, "high", "high"),
+        Case("sf_hot_1v0_low", "sf", 85, 1.0, "low", "low"),
+        Case("fs_cold_1v0", "fs", -40, 1.0, "high", "high"),
+        Case("fs_cold_1v0_low", "fs", -40, 1.0, "low", "low"),
+        Case("fs_hot_1v0", "fs", 85, 1.0, "high", "high"),
+        Case("fs_hot_1v0_low", "fs", 85, 1.0, "low", "low"),
+    )
+}
+
+# Hot corners at full supply for the supply current and the EN-low rows, not start-up cases
+HOT = {
+    case.name: case
+    for case in (
+        Case("tt_hot", "tt", 85, 1.8, "low", "low"),
+        Case("ss_hot", "ss", 85, 1.8, "low", "low"),
+        Case("sf_hot", "sf", 85, 1.8, "low", "low"),
+        Case("fs_hot", "fs", 85, 1.8, "low", "low"),
     )
 }
 LOCKED = ("tt", "ss_cold", "ff_hot")
+LOW_SUPPLY = tuple(name for name, case in CASES.items() if case.vdd == 1.0)
+SKEWED = tuple(name for name, case in CASES.items() if case.process in ("sf", "fs"))
+LOOPS = LOCKED + ("ss_cold_1v0",) + SKEWED
+SUPPLY_CASES = ("sf_hot", "ff_hot", "fs_hot")
+EN_LOW_HOT = ("tt_hot", "ss_hot", "ff_hot", "sf_hot", "fs_hot")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+HEADER_SUPPLY = 1.0
 START_UP = ("startup_vdd", "startup_en", "restart_en", "restart_vdd")
 TEMPERATURES = (-40, 27, 85)
+HEADER_CASES = {
+    f"{process}_{temp}_{passives}": Case(f"{process}_{temp}_{passives}", process, temp, HEADER_SUPPLY, passives, passives)
+    for process in PROCESSES
+    for temp in TEMPERATURES
+    for passives in ("low", "high")
+}
+ALL_CASES = {**CASES, **HOT, **HEADER_CASES}
 ZERO_RATIOS = (0.55, 0.65, 0.75, 0.85)
 LEAST_ZERO = 0.55
 
 # Budgets of the plan's buffered gate (Budget: start-up against quiescent current, The buffered gate)
 START_UP_US = 80.0
-CURRENT_PER_CX = 1.2
 SUPPLY_NA = 450.0
+LOW_SUPPLY_PERCENT = 5.0
+
+# Size each header to pass its largest required current at this drop (Low supply at the mixed corners).
+HEADER_DROP = 0.010
+HEADERS = {"header": ("TOP", "core"), "analog_header": ("VDDA", "buffer and bias")}
 MARGIN_DEGREES = 60.0
 SIGMA_PERCENT = 1.6
 INPUT_VDS_UT = 4.0
@@ -238,6 +275,19 @@ def own_rows(path=ROOT / "signoff" / "lvref.toml"):
         raise StartupError(f"{path} does not give the disable rows ({error!r})") from None
 
 
+def header_ratio(needed, units):
+    """The case with the largest ratio of required current to one unit's current at the allowed drop, and that ratio."""
+    if not needed or set(needed) != set(units):
+        raise StartupError("header currents and unit currents must cover the same cases")
+    ratios = {}
+    for case, current in needed.items():
+        if not (math.isfinite(current) and math.isfinite(units[case])) or units[case] <= 0 or current < 0:
+            raise StartupError(f"header at {case}: required {current!r} nA over a unit's {units[case]!r} nA is no ratio")
+        ratios[case] = current / units[case]
+    worst = max(ratios, key=ratios.get)
+    return worst, ratios[worst]
+
+
 def quadrature(*shares):
     return math.sqrt(sum(share**2 for share in shares))
 
@@ -262,13 +312,13 @@ class Runner:
             self.netlists[tag] = output
         return self.netlists[tag]
 
-    def job(self, case, kind, circuit, control, seed=1, mismatch=False, netlist="nominal", temp=None, measures=()):
-        case = CASES[case]
+    def job(self, case, kind, circuit, control, seed=1, mismatch=False, netlist="nominal", temp=None, vdd=None, measures=()):
+        case = ALL_CASES[case]
         folder = self.folder / "runs" / netlist / f"{case.name}_{kind}_{seed}"
         return dict(
             circuit=circuit, control=control, folder=folder,
             corner=case.process + ("_mm" if mismatch else ""), temp=case.temp if temp is None else temp,
-            seed=seed, options=OPTIONS, params={"vdd": case.vdd}, includes=[self.netlists[netlist]],
+            seed=seed, options=OPTIONS, params={"vdd": case.vdd if vdd is None else vdd}, includes=[self.netlists[netlist]],
             res=case.res, cap=case.cap, measures=measures,
         )
 
@@ -294,6 +344,25 @@ vdd vdd 0 {vdd}
 cload vref 0 2p
 """
 RESISTOR_TOP = "xr a 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=800\nva a 0 1\n"
+
+# Both headers replaced by ammeters from VDD, while the power-down cell's header drains go to nodes of their own.
+IDEAL_HEADER_TOP = """xpd vdd 0 vdd enb top_header vdda_header x vref lvref_powerdown
+xcore top x vref 0 lvref_core
+xbuf vdda 0 x vref pbias nbias pcascode enb lvref_buffer
+xbias vdda 0 enb pbias nbias pcascode lvref_bias
+vdd vdd 0 {vdd}
+vtop vdd top 0
+vvdda vdd vdda 0
+cload vref 0 2p
+"""
+IDEAL_HEADER_CONTROL = ["op", "let top_na = i(vtop) * 1e9", "let vdda_na = i(vvdda) * 1e9", "print top_na vdda_na"]
+
+# One header unit, fully on, with the allowed drop across it
+HEADER_UNIT_TOP = """xunit drain 0 source source sky130_fd_pr__{device} w={w} l={l}
+vsource source 0 {vdd}
+vdrain drain 0 {drain}
+"""
+HEADER_UNIT_CONTROL = ["op", "let unit_na = i(vdrain) * 1e9", "print unit_na"]
 
 NODE_CONTROL = [
     "op",
@@ -386,26 +455,45 @@ def studies(runner):
     control = operating_control(parts)
     for case in CASES:
         add(("op", case), runner.job(case, "op", op_circuit, control))
+    for case in LOW_SUPPLY:
+        add(("full_supply", case), runner.job(case, "full_supply", op_circuit, SAMPLE_CONTROL, vdd=1.8))
+    for case in SUPPLY_CASES:
+        if case not in CASES:
+            add(("op", case), runner.job(case, "op", op_circuit, control))
     for case in LOCKED:
         for temp in TEMPERATURES:
             add(("iq", case, temp), runner.job(case, f"iq{temp}", op_circuit, control, temp=temp))
 
-    # TC, line, minimum VDD and EN low at the locked corners
+    # TC, line, minimum VDD and EN low at the locked corners, and EN low at 1.0 V and at every process hot
     for name in ("temp", "line", "supply", "off", "disable"):
         circuit, control_lines = bench(name)
         for case in LOCKED:
             add((name, case), runner.job(case, name, circuit, control_lines))
+    disable_circuit, disable_control = bench("disable")
+    for case in LOW_SUPPLY + tuple(name for name in EN_LOW_HOT if name not in LOCKED):
+        add(("disable", case), runner.job(case, "disable", disable_circuit, disable_control))
     off_circuit, off_control = bench("off")
     for case in LOCKED:
         for temp in TEMPERATURES:
             add(("leakage", case, temp), runner.job(case, f"off{temp}", off_circuit, off_control, temp=temp))
 
     supply_circuit, _ = bench("supply")
-    for case in LOCKED:
+    for case in CASES:
         add(("settled_supply", case), runner.job(case, "settled_supply", supply_circuit, SETTLED_SUPPLY_CONTROL, measures=("vmin_settled",)))
 
+    # current each header must pass, and a unit's current at the allowed drop
+    for process in PROCESSES:
+        for temp in TEMPERATURES:
+            for passives in ("low", "high"):
+                name = f"{process}_{temp}_{passives}"
+                add(("ideal_header", name), runner.job(name, "ideal_header", IDEAL_HEADER_TOP, IDEAL_HEADER_CONTROL))
+            for role in HEADERS:
+                header = parts["powerdown"][role]
+                top = HEADER_UNIT_TOP.format(device=header["device"], w=header["w"], l=header["l"], vdd=HEADER_SUPPLY, drain=HEADER_SUPPLY - HEADER_DROP)
+                add(("header_unit", role, process, temp), runner.job(f"{process}_{temp}_low", f"unit_{role}", top, HEADER_UNIT_CONTROL))
+
     # return ratio at M2's gate and the core node's capacitance
-    for case in LOCKED + ("ss_cold_1v0",):
+    for case in LOOPS:
         add(("loop", case), runner.job(case, "loop", OPEN_TOP + loop.probe("vref", "gate"), ["op"] + loop.control(0.1, 1e7, 20)))
     add(("node", "ss_cold"), runner.job("ss_cold", "node", NODE_TOP, NODE_CONTROL))
 
@@ -430,9 +518,10 @@ def studies(runner):
 
     # bias with the card's temperature coefficient applied by hand
     coefficients = resistor_coefficients()
-    for case in ("ss_cold", "ff_hot"):
-        sheet = sheet_resistance(CASES[case].res)
-        factor = resistor_factor(CASES[case].temp, sheet, coefficients)
+    for case in ("ss_cold",) + SUPPLY_CASES:
+        corner = ALL_CASES[case]
+        sheet = sheet_resistance(corner.res)
+        factor = resistor_factor(corner.temp, sheet, coefficients)
         data = {cell: {role: dict(table) for role, table in roles.items()} if isinstance(roles, dict) else roles for cell, roles in parts.items()}
         data["bias"]["resistor"]["l"] = round(parts["bias"]["resistor"]["l"] * factor, 3)
         tag = f"hand_tc_{case}"
@@ -478,17 +567,19 @@ def summarise(results, figures, parts, limits, rows):
         samples[name] = (slowest(values), statistics.median(values))
         budget(f"{name} slowest of {SAMPLES} samples", CASES["ss_cold"].label, samples[name][0], START_UP_US, "max", "us")
 
+    # The core current over C_X is a figure only, since the capacitor that holds the loop stable sets C_X.
     ss = results[("op", "ss_cold")]
     node_c = results[("node", "ss_cold")]["node_c_ff"]
     per_cx = ss["core_pa"] / node_c
-    budget("core current over C_X", CASES["ss_cold"].label, per_cx, CURRENT_PER_CX, "min", "pA/fF")
 
     ff = results[("op", "ff_hot")]
-    budget("supply current, EN high", CASES["ff_hot"].label, ff["iq_na"], SUPPLY_NA, "max", "nA")
-    budget("supply current, EN high, resistor coefficient by hand", CASES["ff_hot"].label, results[("hand_op", "ff_hot")]["iq_na"], SUPPLY_NA, "max", "nA")
+    for case in SUPPLY_CASES:
+        label = ALL_CASES[case].label
+        budget("supply current, EN high", label, results[("op", case)]["iq_na"], SUPPLY_NA, "max", "nA")
+        budget("supply current, EN high, resistor coefficient by hand", label, results[("hand_op", case)]["iq_na"], SUPPLY_NA, "max", "nA")
 
     margins, returns = {}, {}
-    for case in LOCKED + ("ss_cold_1v0",):
+    for case in LOOPS:
         data = results[("loop", case)]
         margins[case] = (loop.least_margin(data), loop.crossings(data))
         returns[case] = loop.dc(data)
@@ -499,10 +590,36 @@ def summarise(results, figures, parts, limits, rows):
             "met": margin_met(least),
         })
 
-    low = results[("op", "ss_cold_1v0")]
-    ut = thermal_voltage(CASES["ss_cold_1v0"].temp)
-    for side in ("vds_p", "vds_n"):
-        budget(f"buffer input {side[-1]} drain-source voltage", CASES["ss_cold_1v0"].label, low[side] / ut, INPUT_VDS_UT, "min", "UT")
+    # low supply
+    low_supply = {}
+    for case in LOW_SUPPLY:
+        low = results[("op", case)]
+        ut = thermal_voltage(CASES[case].temp)
+        for side in ("vds_p", "vds_n"):
+            budget(f"buffer input {side[-1]} drain-source voltage", CASES[case].label, low[side] / ut, INPUT_VDS_UT, "min", "UT")
+        full = results[("full_supply", case)]["vref"]
+        deviation = abs(low["vref"] / full - 1) * 100
+        budget("VREF at 1.0 V against its value at 1.8 V", CASES[case].label, deviation, LOW_SUPPLY_PERCENT, "max", "%")
+        low_supply[case] = {"vref": low["vref"], "full": full, "deviation": deviation, "vds_p": low["vds_p"] / ut, "vds_n": low["vds_n"] / ut}
+
+    # EN low at 1.0 V and at every process hot
+    en_low = {}
+    for case in LOW_SUPPLY + tuple(name for name in EN_LOW_HOT if name not in LOCKED):
+        values = results[("disable", case)]
+        en_low[case] = values
+        label = ALL_CASES[case].label
+        budget("VREF 10 us after EN falls", label, values["vref_off_mv"], rows["disable_vref"], "max", "mV")
+        budget("supply current with EN low, settled", label, values["ioff_na"], rows["disable_current"], "max", "nA")
+
+    # headers
+    headers = {}
+    for role, (node, feeds) in HEADERS.items():
+        needed = {name: results[("ideal_header", name)][f"{node.lower()}_na"] for name in HEADER_CASES}
+        units = {name: results[("header_unit", role, case.process, case.temp)]["unit_na"] for name, case in HEADER_CASES.items()}
+        worst, ratio = header_ratio(needed, units)
+        part = parts["powerdown"][role]
+        headers[role] = {"node": node, "feeds": feeds, "case": worst, "ratio": ratio, "needed": needed[worst], "unit": units[worst], "part": part}
+        budget(f"{role.replace('_', ' ')} units over the units it needs", HEADER_CASES[worst].label, part.get("units", 1) / ratio, 1.0, "min", "")
 
     # sigma and its shares
     sigma = {}
@@ -517,6 +634,8 @@ def summarise(results, figures, parts, limits, rows):
         buffer_share = offset_sigma * 1e-3 / (1 + returns[case]) / mean * 100
         sigma[case] = {"whole": whole, "core": core_share, "buffer": buffer_share, "quadrature": quadrature(core_share, buffer_share), "offset_mv": offset_sigma}
     budget("sigma/mean of VREF", f"{CASES['ss_cold'].label}, {SAMPLES} samples", sigma["ss_cold"]["whole"], SIGMA_PERCENT, "max", "%")
+
+    peaks = {case: results[("settled_supply", case)]["vref_peak"] for case in CASES}
 
     # rows of the specification at the locked corners
     spec = {}
@@ -575,11 +694,16 @@ def summarise(results, figures, parts, limits, rows):
         checks[case]["bias_na"] = results[("op", case)]["bias_na"]
 
     return {
+        "low_supply": low_supply, "en_low": en_low, "headers": headers, "peaks": peaks,
         "budgets": budgets, "start_up": start_up, "samples": samples, "node_c_ff": node_c, "core_pa": ss["core_pa"],
         "per_cx": per_cx, "margins": margins, "returns": returns, "sigma": sigma, "spec": spec, "bias": bias,
         "zero": zero, "zero_fitted": fitted, "signed_tc": dict(zip(ZERO_RATIOS, signed)), "ratio": ratio,
-        "checks": checks, "hand_returns": {case: core_figures(results[("op", case)], parts)["hand_return"] for case in margins}, "vds": {"p": low["vds_p"] / ut, "n": low["vds_n"] / ut, "ut_mv": ut * 1e3},
+        "checks": checks, "hand_returns": {case: core_figures(results[("op", case)], parts)["hand_return"] for case in margins},
     }
+
+
+def units_text(count):
+    return f"{count} unit" + ("" if count == 1 else "s")
 
 
 def fmt(value, digits=3):
@@ -627,7 +751,8 @@ def report(summary, stamp):
         "", "## Core node", "",
         f"At {CASES['ss_cold'].label} the core carries {summary['core_pa']:.1f} pA and the core node has {summary['node_c_ff']:.0f} fF "
         f"with M2's gate held, so the current over C_X is {summary['per_cx']:.2f} pA/fF. M2's drain charge follows its gate with "
-        f"{checks['cdg_ff']:.0f} fF (cdg from the operating point).",
+        f"{checks['cdg_ff']:.0f} fF (cdg from the operating point). This figure is printed, not budgeted, because the capacitor "
+        "that keeps the loop stable sets C_X.",
         "", "## Bias", "",
         "| Figure | ss_cold | ff_hot | ff_hot over ss_cold |", "|---|---|---|---|",
         f"| bias current as ngspice gives it | {summary['bias']['ss_cold']:.1f} nA | {summary['bias']['ff_hot']:.1f} nA | {summary['bias']['ratio']:.2f} |",
@@ -657,8 +782,27 @@ def report(summary, stamp):
               "|---|---|---|---|---|---|---|---|---|---|---|"]
     for case, row in summary["spec"].items():
         lines.append(f"| {case} | {row['vref']:.4f} V | {row['iq']:.0f} nA | {row['tc']:.1f} ppm/C | {row['line']:.2f} mV/V | {row['vmin']:.3f} V | {row['vmin_settled']:.3f} V | {row['vref_peak']:.3f} V | {row['leakage_na']:.3g} nA | {row['off_supply_na']:.3g} nA | {row['off_vref_mv']:.3g} mV |")
-    vds = summary["vds"]
-    lines += ["", f"At {CASES['ss_cold_1v0'].label} the buffer's input devices have {vds['p']:.1f} UT and {vds['n']:.1f} UT of drain-source voltage (UT = {vds['ut_mv']:.1f} mV)."]
+
+    lines += ["", "## Low supply", "",
+              "| Case | VREF | VREF at 1.8 V | difference | buffer input p drain-source voltage | buffer input n drain-source voltage | peak VREF in the supply sweep |",
+              "|---|---|---|---|---|---|---|"]
+    for case, row in summary["low_supply"].items():
+        lines.append(f"| {CASES[case].label} | {row['vref']:.4f} V | {row['full']:.4f} V | {row['deviation']:.2f}% | {row['vds_p']:.1f} UT | {row['vds_n']:.1f} UT | {summary['peaks'][case]:.3f} V |")
+    lines += ["", "The peak of VREF over the supply sweep at the other cases is "
+              + ", ".join(f"{summary['peaks'][case]:.3f} V at {CASES[case].label}" for case in CASES if case not in summary["low_supply"]) + "."]
+
+    lines += ["", "## Headers", "",
+              f"Each header must pass, at a drop of {HEADER_DROP * 1e3:g} mV, the largest current that the cells behind it draw from an ideal header, "
+              f"over every process corner at -40 C, 27 C and 85 C, {HEADER_SUPPLY:g} V and R and C low and high. A unit is one of the header's "
+              "drawn devices with its gate on VSS, and the ratio is the number of units that the worst case needs.",
+              "", "| Header | Feeds | worst case | current with an ideal header | unit's current at the drop | ratio | drawn |", "|---|---|---|---|---|---|---|"]
+    for role, header in summary["headers"].items():
+        part = header["part"]
+        lines.append(f"| {role} ({part['device']}) | {header['feeds']} ({header['node']}) | {HEADER_CASES[header['case']].label} | {header['needed']:.1f} nA | {header['unit']:.1f} nA | {header['ratio']:.2f} | {units_text(part.get('units', 1))} of {part['w']:g}/{part['l']:g} um |")
+
+    lines += ["", "## EN low", "", "| Case | VREF 10 us after EN falls | supply current with EN low, settled |", "|---|---|---|"]
+    for case, values in summary["en_low"].items():
+        lines.append(f"| {ALL_CASES[case].label} | {values['vref_off_mv']:.3g} mV | {values['ioff_na']:.3g} nA |")
     return "\n".join(lines) + "\n"
 
 

@@ -156,8 +156,10 @@ def powerdown(parts):
     module = lvref_powerdown
     add_transistor(module, parts["inverter_p"], "MINVP", module.ENB, module.EN, module.VDD, module.VDD)
     add_transistor(module, parts["inverter_n"], "MINVN", module.ENB, module.EN, module.VSS, module.VSS)
-    add_transistor(module, parts["header"], "MHEAD", module.TOP, module.ENB, module.VDD, module.VDD)
-    add_transistor(module, parts["analog_header"], "MHEADA", module.VDDA, module.ENB, module.VDD, module.VDD)
+    for index in range(parts["header"]["units"]):
+        add_transistor(module, parts["header"], f"MHEAD_{index + 1}", module.TOP, module.ENB, module.VDD, module.VDD)
+    for index in range(parts["analog_header"]["units"]):
+        add_transistor(module, parts["analog_header"], f"MHEADA_{index + 1}", module.VDDA, module.ENB, module.VDD, module.VDD)
     add_transistor(module, parts["analog_pulldown"], "MPDA", module.VDDA, module.ENB, module.VSS, module.VSS)
     add_transistor(module, parts["pulldown"], "MPD", module.VREF, module.ENB, module.VSS, module.VSS)
     add_transistor(module, parts["core_pulldown"], "MPDX", module.X, module.ENB, module.VSS, module.VSS)

@@ -189,6 +189,52 @@ def test_settled_supply_on_a_stand_in():
     assert values["vref_peak"] == pytest.approx(0.3, rel=1e-3)
 
 
+@pytest.mark.parametrize("order", [("sf_85", "sf_-40"), ("sf_-40", "sf_85")])
+def test_header_ratio_takes_the_largest_in_either_order(order):
+    needed = dict(zip(order, (236.0, 204.0)))
+    units = dict(zip(order, (141.0, 9.0)))
+    worst, ratio = startup.header_ratio(needed, units)
+    assert worst == order[1]
+    assert ratio == pytest.approx(204.0 / 9.0)
+
+
+@pytest.mark.parametrize(
+    "needed, units",
+    [
+        ({}, {}),
+        ({"tt": 1.0}, {"ss": 1.0}),
+        ({"tt": 1.0}, {"tt": 0.0}),
+        ({"tt": 1.0}, {"tt": -2.0}),
+        ({"tt": math.nan}, {"tt": 1.0}),
+        ({"tt": -1.0}, {"tt": 1.0}),
+    ],
+)
+def test_garbled_header_currents_fail(needed, units):
+    with pytest.raises(startup.StartupError):
+        startup.header_ratio(needed, units)
+
+
+def test_cases_cover_the_skewed_corners_at_low_supply():
+    skewed = {(case.process, case.temp, case.res) for case in startup.CASES.values() if case.process in ("sf", "fs")}
+    assert skewed == {(process, temp, passives) for process in ("sf", "fs") for temp in (-40, 85) for passives in ("low", "high")}
+    assert all(startup.CASES[name].vdd == 1.0 for name in startup.SKEWED)
+    assert set(startup.SKEWED) <= set(startup.LOOPS)
+    assert {startup.ALL_CASES[name].process for name in startup.SUPPLY_CASES} == {"sf", "ff", "fs"}
+    assert {startup.ALL_CASES[name].process for name in startup.EN_LOW_HOT} == set(startup.PROCESSES)
+
+
+def test_header_unit_by_hand(tmp_path):
+    # A unit at a drop this small passes current nearly in proportion to it. Twice the drop gives twice the
+    # current in strong inversion and 1 - exp(-2 x) over 1 - exp(-x), about 1.8 at x = 5 mV / UT, below threshold.
+    currents = {}
+    for drop in (0.010, 0.005):
+        top = startup.HEADER_UNIT_TOP.format(device="pfet_01v8", w=5.0, l=0.5, vdd=1.0, drain=1.0 - drop)
+        job = dict(circuit=top, control=startup.HEADER_UNIT_CONTROL, folder=tmp_path / "build" / f"unit_{drop}", corner="tt", temp=27, options=startup.OPTIONS, measures=("unit_na",))
+        currents[drop] = ngspice.run(**job)["unit_na"]
+    assert currents[0.010] > 0
+    assert 1.8 < currents[0.010] / currents[0.005] < 2.0
+
+
 def test_quadrature():
     assert startup.quadrature(3, 4) == pytest.approx(5)
 
@@ -207,7 +253,7 @@ def test_parameter_text_round_trip():
         (("[buffer.clamp]", "[buffer.spare]"), "unknown roles"),
         (("[core.m2]\ndevice = \"nfet_01v8_lvt\"\nunits = 4\nfingers = 2", "[core.m2]\ndevice = \"nfet_01v8_lvt\"\nunits = 4\nfingers = 3"), "fingers"),
         (("w = 17.85", "w = 0.82"), "finger width"),
-        (("w = 10.25", "w = 0"), "must be positive"),
+        (("w = 9.0", "w = 0"), "must be positive"),
     ],
 )
 def test_generator_refuses_bad_parameters(tmp_path, change, message):
