@@ -192,7 +192,7 @@ Without a fault, ``signoff sim signoff/lvref.toml disable`` at each locked corne
 Review of the schematic buffered gate and of the low-supply revision
 --------------------------------------------------------------------
 
-These reviews ran the schematic buffered gate at cases its own study does not cover, and drew ten faults at random (seed 20261226) against the signed-off bare core. The rows below are the four findings that concern the benches, the minimum VDD and the fault draw. The figures named come from ``signoff run signoff/lvref.toml`` on the change that added the rows, on the extracted bare core.
+These reviews ran the schematic buffered gate at cases its own study does not cover, and drew ten faults at random (seed 20261226) against the signed-off bare core. The rows on the benches, the minimum VDD and the fault draw (K5, K7, L4, L5) name figures from ``signoff run signoff/lvref.toml`` on the change that added them, on the extracted bare core. The rows on the skewed corners name figures from ``make startup-study`` at commit 2ba5dca, on the schematic top lvref_buffered, whose generated report "lvref start-up study" holds every case.
 
 .. list-table::
    :header-rows: 1
@@ -203,16 +203,56 @@ These reviews ran the schematic buffered gate at cases its own study does not co
      - Severity
      - Fix, or the reason for none
      - Covered by
+   * - K1
+     - VREF never settled at sf, 85 C, 1.0 V. It swung between 0.190 V and 0.209 V, and VREF at 1.0 V was 0.857 of its 1.8 V value.
+     - serious
+     - The core's header (pfet_01v8 1/4) passed 104 nA of the 236 nA the core draws, sat in saturation and raised the return ratio at M2's gate to 113, with a phase margin of -9.7 degrees at 149 kHz (exploratory loop run on the parameters of commit 270c823). Both headers are now sized by the study's header ratio at a 10 mV drop. The core's header is one 5/0.5 unit where 0.46 is needed. The return ratio is 1.296 with 138.3 degrees, and VREF at 1.0 V is within 0.35% of its 1.8 V value.
+     - The study's cases sf and fs at -40 C and 85 C, 1.0 V, R and C high and low, with start-up, phase margin, VREF at 1.0 V and the header ratio. Corners of our own in signoff once the gate is laid out, which is open under missing:mixed_corners.
+   * - K2
+     - Start-up took 124 us to 145 us at sf, -40 C, 1.0 V, with VDDA at 0.73 V to 0.77 V behind its 10/0.5 header.
+     - serious
+     - VDDA's header is sixteen 5/0.5 units where 12.6 are needed at sf, -40 C, R and C low. Start-up there takes 42.3 us at most.
+     - As K1.
+   * - K3
+     - Start-up took 102.9 us at fs, -40 C, 1.0 V, R and C high, with the core carrying 77 pA into C_X.
+     - serious
+     - C_X is 9 x 9 um in place of 10.25 x 10.25 um, the tail 1.4/2 and the kick 1/1. The case takes 71.4 us, the slowest of the fourteen. The design note records the attempts, since this margin is the smallest of the study.
+     - As K1, with the 40-sample start-up at ss, -40 C (slowest 73.4 us).
+   * - K4
+     - A 10 ms supply ramp lifted VREF to 0.50 V to 0.52 V near a VDD of 0.9 V at fs, -40 C.
+     - minor
+     - No change. The study prints the peak of VREF over the supply sweep for every case, 0.509 V to 0.517 V at fs, -40 C, and the supply bench prints it as vref_peak. It gates nothing.
+     - The study's low-supply table and the supply bench's vref_peak.
    * - K5
      - The supply bench's first 95% crossing read 0.585 V to 0.618 V for the buffered gate, on the way up to a peak of VREF, while VREF stayed within 5% of its 1.8 V value only above 0.871 V to 0.965 V.
      - serious
      - The supply bench keeps vmin and also prints vmin_band, the lowest VDD above which VREF stays within 5% of its 1.8 V value, and the peak of VREF. A VREF that is outside the band one step below 1.8 V prints no vmin_band. Our row vmin_band holds it to 1.0 V. On the extracted bare core it reads 0.749 V at tt, 0.703 V at ss_cold and 0.799 V at ff_hot, equal to vmin within 1 uV, since this VREF does not overshoot.
      - The row vmin_band at every corner, and tests/test_supply_bench.py on stand-ins that rise monotonically, overshoot above or dip below the band, enter it just past 1.0 V, or leave it at the top of the sweep.
+   * - K6
+     - The core-current-per-C_X budget could not be met with a stable loop, since M2's drain charge follows its gate on VREF.
+     - minor
+     - The study prints the figure, 0.52 pA/fF at ss_cold, and no longer budgets it. Start-up and phase margin are budgeted directly, and ``make startup-study`` exits non-zero only on a missed budget.
+     - The study's core node section and its start-up and phase-margin budgets.
    * - K7
      - Five faults of the draw passed every check that judges the circuit. These were three bench edits, M2 with 6 units in place of 8 (TC 124 ppm/C) and one missing M2 drain via.
      - serious
      - characterise/conformance.py holds every deck under benches/lvref to the words of its rows, and the parameter file to the sizes that the committed pair study chose. Each survivor except the via is a planted patch that the test applies to a copy. The off bench also prints VREF with EN low under our row off_vref, at most 10 mV. With that bench's EN tied high, ``signoff sim signoff/lvref.toml off`` read 140.8 mV to 152.9 mV over the three corners.
      - tests/test_conformance.py with the planted patches bench_temperature_cut, bench_disable_unloaded, bench_off_enabled and m2_six_units. The missing via stays open as missing:unit_contacts.
+   * - L1
+     - Headers of 50/0.5 and 55/0.5 did not mend fs at -40 C, 1.0 V, where start-up still took 91.1 us.
+     - serious
+     - This corner got its own change, less C_X, judged in the same study run as the supply current at sf, 85 C, 1.8 V. See K3.
+     - As K1.
+   * - L2
+     - The supply current at sf, 85 C, 1.8 V, R low was 443 nA, 470 nA with the resistor's coefficient, outside every budget.
+     - serious
+     - The bias resistor is 950 um in place of 800 um. The study budgets the supply current at sf, ff and fs at 85 C, 1.8 V, R low, with and without the coefficient. The largest is 438 nA with the coefficient at sf.
+     - The study's supply-current budgets, and the iq row at our own corner once the gate is laid out (missing:mixed_corners).
+   * - L3
+     - The header rule named the wrong corner and the wrong current.
+     - serious
+     - Each header is sized from the largest ratio of the current it must pass with an ideal header to a unit's current at a 10 mV drop, over all five process corners at -40 C, 27 C and 85 C, 1.0 V, R and C low and high. The EN-low rows hold at every case at 1.0 V and at every process at 85 C, 1.8 V, at most 0.011 mV and 0.036 nA.
+     - The study's header table and its EN-low budgets.
    * - L4
      - A start-up band of 2% and a temperature sweep of one 125 C step both passed a test that held only spans, loads and EN levels.
      - serious

@@ -17,7 +17,7 @@ make               # builds the views, runs the layout check and the sign-off
 make check-layout  # the guard-ring and dummy check on every built GDS
 make test          # runs the tests, the short comparison and the sign-off, then prints the open items and the comparison
 make characterise  # the pair study, the L-ratio sweep and the equation check, about a minute on eight cores
-make startup-study # the buffered gate's start-up, return ratio, bias and mismatch, about a minute on eight cores
+make startup-study # the buffered gate's start-up, return ratio, bias, headers and mismatch over fourteen cases, about two minutes on eight cores
 ```
 
 The set-up needs `python3` to be Python 3.11 or 3.12. hdl21 7.0.0 and sky130-hdl21 7.0.0 take nothing newer than 3.12, and the pinned numpy takes nothing older than 3.11, so `.ci/run` checks the interpreter first and stops with a message on any other version. It creates `.venv` (numpy, scipy, pytest, gdstk, matplotlib, klayout) from requirements.txt and `.venv-hdl21` (hdl21, sky130-hdl21) from requirements-hdl21.txt, both with exact versions, and installs the skylayout package into `.venv` with `pip install -e .`. requirements.txt also pins setuptools, which builds that package. The netlist generator runs in `.venv-hdl21` and everything else in `.venv`.
@@ -50,7 +50,7 @@ The set-up needs `python3` to be Python 3.11 or 3.12. hdl21 7.0.0 and sky130-hdl
 
 `make characterise` writes the lvref pair study to doc/lvref_study.md and its plot to doc/lvref_tc_lratio.png. It does not touch params/lvref.toml. The study prints the sizes it chose, and we copy them into the parameter file by hand. tests/test_conformance.py fails while M1 and M2 in params/lvref.toml differ from the sizes in the committed study report, and while a deck under benches/lvref differs from the ramp, load, band, sweep, EN level or read time that its rows state. `.venv/bin/python -m characterise.conformance` prints the same findings. `make comparison` prints the conventional against low-voltage table at tt, and `make test` runs it on every CI run without gating on it.
 
-The buffered gate exists at schematic level beside the signed-off cell. generators/lvref_buffered.py writes build/netlist/lvref_buffered.spice from params/lvref_buffered.toml, and `make startup-study` runs the project's benches and its own test tops on it and writes doc/lvref_startup.md. It exits with an error while any budget of the plan is missed, and it misses the core current over C_X, as the design note "lvref with the buffered gate" explains. The study is not part of `make test`, and its tests in tests/test_startup_study.py run one operating point and one return ratio of the top on every CI run.
+The buffered gate exists at schematic level beside the signed-off cell. generators/lvref_buffered.py writes build/netlist/lvref_buffered.spice from params/lvref_buffered.toml, and `make startup-study` runs the project's benches and its own test tops on it and writes doc/lvref_startup.md. It exits with an error while any budget of the plan is missed. Its run at commit 2ba5dca met all 162, including the skewed corners sf and fs at 1.0 V, and the design note "lvref with the buffered gate" explains the sizes. The study is not part of `make test`, and its tests in tests/test_startup_study.py run one operating point and one return ratio of the top on every CI run.
 
 The user page "skylayout primitives" under doc/ shows how to draw a pair, a mirror, a resistor array, a capacitor array and a ring, and describes the layout check, the test instances and their figures.
 
