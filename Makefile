@@ -3,8 +3,8 @@ PYTHON ?= .venv/bin/python
 HDL21_PYTHON ?= .venv-hdl21/bin/python
 export PYTHONPATH := $(CURDIR)
 
-LAYOUT_SOURCES := $(wildcard skylayout/*.py) generators/lvref_layout.py params/lvref.toml
-NETLIST_SOURCES := skylayout/params.py generators/lvref_netlist.py params/lvref.toml
+LAYOUT_SOURCES := $(wildcard skylayout/*.py) $(wildcard generators/lvref_cells/*.py) generators/lvref_layout.py params/lvref_buffered.toml
+NETLIST_SOURCES := skylayout/params.py generators/lvref_netlist.py generators/lvref_buffered.py params/lvref_buffered.toml
 BUFFERED_SOURCES := skylayout/params.py generators/lvref_buffered.py params/lvref_buffered.toml
 PRIMITIVES := pair_interdigitated pair_centroid pair_pfet mirror res_array mim_array
 PRIMITIVE_LAYOUT_SOURCES := $(wildcard skylayout/*.py) generators/primitives_layout.py params/primitives.toml
@@ -18,15 +18,16 @@ all: signoff
 views: build/netlist/lvref.spice build/netlist/lvref_buffered.spice build/gds/lvref.gds build/lef/lvref.lef \
 	$(PRIMITIVES:%=build/netlist/%.spice) $(PRIMITIVES:%=build/gds/%.gds)
 
+# lvref is the buffered gate, written by the same generator as its schematic top
 build/netlist/lvref.spice: $(NETLIST_SOURCES)
-	$(HDL21_PYTHON) generators/lvref_netlist.py params/lvref.toml $@
+	$(HDL21_PYTHON) generators/lvref_buffered.py params/lvref_buffered.toml $@ --top lvref
 
 # schematic top of the buffered gate, beside the signed-off lvref cell
 build/netlist/lvref_buffered.spice: $(BUFFERED_SOURCES)
 	$(HDL21_PYTHON) generators/lvref_buffered.py params/lvref_buffered.toml $@
 
 build/gds/lvref.gds build/lef/lvref.lef &: $(LAYOUT_SOURCES)
-	$(PYTHON) generators/lvref_layout.py params/lvref.toml build/gds/lvref.gds build/lef/lvref.lef
+	$(PYTHON) generators/lvref_layout.py params/lvref_buffered.toml build/gds/lvref.gds build/lef/lvref.lef
 
 # test instances of the layout primitives
 $(PRIMITIVES:%=build/netlist/%.spice): build/netlist/%.spice: $(PRIMITIVE_NETLIST_SOURCES)

@@ -14,6 +14,9 @@ PARAMETERS = Path("params/lvref.toml")
 STUDY = Path("doc/lvref_study.md")
 STUDY_SIZES = re.compile(r"^Chosen sizes for the parameter file:\n+```toml\n(.*?)\n```", re.MULTILINE | re.DOTALL)
 HELD = ("m1", "m2")
+BUFFERED = Path("params/lvref_buffered.toml")
+STARTUP = Path("doc/lvref_startup.md")
+STARTUP_SIZES = re.compile(r"^The parameter file as this run read it:\n+```toml\n(.*?)\n```", re.MULTILINE | re.DOTALL)
 
 # Hold the temperature sweep to 1 C steps, since one coarse step hides the TC (design review L4).
 TEMPERATURE_STEP_MAX = 1.0
@@ -370,10 +373,36 @@ def size_findings(root=ROOT):
     return findings
 
 
+def buffered_findings(root=ROOT):
+    """Differences between the buffered gate's parameter file and the sizes of the committed start-up study."""
+    root = Path(root)
+    try:
+        report = (root / STARTUP).read_text()
+    except FileNotFoundError:
+        raise ConformanceError(f"{STARTUP}: no such file") from None
+    match = STARTUP_SIZES.search(report)
+    if not match:
+        raise ConformanceError(f"{STARTUP}: no block of the sizes it ran")
+    studied = read_toml(root, STARTUP, match[1])
+    parameters = read_toml(root, BUFFERED)
+    findings = []
+    for cell in sorted(set(studied) | set(parameters)):
+        if cell == "kit":
+            continue
+        roles = studied.get(cell, {})
+        held_roles = parameters.get(cell, {})
+        for role in sorted(set(roles) | set(held_roles)):
+            for key in sorted(set(roles.get(role, {})) | set(held_roles.get(role, {}))):
+                value, held = roles.get(role, {}).get(key), held_roles.get(role, {}).get(key)
+                if held != value:
+                    findings.append(f"{BUFFERED}: [{cell}.{role}] {key} is {held!r}, the start-up study ran {value!r}")
+    return findings
+
+
 def main(argv):
     root = Path(argv[1]) if len(argv) > 1 else ROOT
     try:
-        findings = check(root) + size_findings(root)
+        findings = check(root) + size_findings(root) + buffered_findings(root)
     except ConformanceError as error:
         print(f"bench conformance ERROR: {error}", file=sys.stderr)
         return 2

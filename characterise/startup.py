@@ -712,7 +712,7 @@ def fmt(value, digits=3):
     return f"{value:.{digits}g}"
 
 
-def report(summary, stamp):
+def report(summary, stamp, parameters=None):
     budgets = summary["budgets"]
     met = sum(item["met"] for item in budgets)
     lines = [
@@ -803,6 +803,8 @@ def report(summary, stamp):
     lines += ["", "## EN low", "", "| Case | VREF 10 us after EN falls | supply current with EN low, settled |", "|---|---|---|"]
     for case, values in summary["en_low"].items():
         lines.append(f"| {ALL_CASES[case].label} | {values['vref_off_mv']:.3g} mV | {values['ioff_na']:.3g} nA |")
+    if parameters is not None:
+        lines += ["", "## Sizes of this run", "", "The parameter file as this run read it:", "", "```toml", parameter_text(parameters).strip(), "```"]
     return "\n".join(lines) + "\n"
 
 
@@ -816,7 +818,7 @@ def main():
     runner = Runner(arguments.folder, arguments.workers)
     results, figures = studies(runner)
     summary = summarise(results, figures, runner.parameters, read_limits(), own_rows())
-    text = report(summary, run_stamp("startup-study"))
+    text = report(summary, run_stamp("startup-study"), runner.parameters)
     arguments.output.write_text(text)
     print(text)
     missed = [item for item in summary["budgets"] if not item["met"]]

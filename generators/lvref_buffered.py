@@ -8,110 +8,8 @@ import hdl21 as h
 import sky130_hdl21 as sky130
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from skylayout.params import LENGTH_RANGE, WIDTH_MIN, ParameterError, read_parameter_file  # noqa: E402
+from skylayout.params import ParameterError, read_buffered as read_parameters  # noqa: E402
 from lvref_netlist import MODULES as TRANSISTORS  # noqa: E402
-
-# Each role names the kit devices it may take, so that a typing slip in the parameter file is refused.
-ROLES = {
-    "core": {
-        "m1": ("nfet_03v3_nvt",),
-        "m2": ("nfet_01v8", "nfet_01v8_lvt"),
-        "capacitor": ("cap_mim_m3_1",),
-    },
-    "powerdown": {
-        "inverter_p": ("pfet_01v8",),
-        "inverter_n": ("nfet_01v8",),
-        "header": ("pfet_01v8",),
-        "analog_header": ("pfet_01v8", "pfet_01v8_lvt"),
-        "analog_pulldown": ("nfet_01v8",),
-        "pulldown": ("nfet_01v8",),
-        "core_pulldown": ("nfet_01v8",),
-    },
-    "buffer": {
-        "input": ("nfet_03v3_nvt",),
-        "tail": ("nfet_01v8",),
-        "source": ("pfet_01v8", "pfet_01v8_lvt"),
-        "cascode": ("pfet_01v8", "pfet_01v8_lvt"),
-        "mirror": ("nfet_01v8", "nfet_01v8_lvt"),
-        "mirror_cascode": ("nfet_03v3_nvt",),
-        "clamp": ("nfet_01v8",),
-    },
-    "bias": {
-        "reference": ("pfet_01v8_lvt",),
-        "follower": ("nfet_03v3_nvt",),
-        "sense": ("nfet_01v8_lvt",),
-        "sense_source": ("pfet_01v8_lvt",),
-        "tail_source": ("pfet_01v8_lvt",),
-        "tail_reference": ("nfet_01v8",),
-        "cascode_sink": ("nfet_01v8",),
-        "cascode_reference": ("pfet_01v8_lvt",),
-        "resistor": ("res_xhigh_po_0p35",),
-        "kick": ("pfet_01v8_lvt",),
-        "kick_source": ("pfet_01v8_lvt",),
-        "kick_capacitor": ("cap_mim_m3_1",),
-        "clamp": ("nfet_01v8",),
-    },
-}
-FINGERS = (1, 2)
-
-
-def _number(table, key, where, cast=float, default=None):
-    value = table.get(key, default)
-    if value is None:
-        raise ParameterError(f"{where} needs {key}")
-    try:
-        value = cast(value)
-    except (TypeError, ValueError):
-        raise ParameterError(f"{where} {key} = {value!r} is not a number") from None
-    if value <= 0:
-        raise ParameterError(f"{where} {key} = {value} must be positive")
-    return value
-
-
-def _part(cell, role, table, path):
-    where = f"{path}: [{cell}.{role}]"
-    if not isinstance(table, dict):
-        raise ParameterError(f"{where} is missing")
-    device = table.get("device")
-    if device not in ROLES[cell][role]:
-        raise ParameterError(f"{where} device {device!r} is not one of {', '.join(ROLES[cell][role])}")
-    part = {"device": device}
-    if device.startswith("cap_"):
-        part["w"] = _number(table, "w", where)
-        part["l"] = _number(table, "l", where)
-        return part
-    if device.startswith("res_"):
-        part["segments"] = _number(table, "segments", where, int)
-        part["l"] = _number(table, "l", where)
-        return part
-    part["w"] = _number(table, "w", where)
-    part["l"] = _number(table, "l", where)
-    part["units"] = _number(table, "units", where, int, 1)
-    part["fingers"] = _number(table, "fingers", where, int, 1)
-    if part["fingers"] not in FINGERS:
-        raise ParameterError(f"{where} fingers = {part['fingers']} is not one of {FINGERS}")
-    low, high = LENGTH_RANGE[device]
-    if not low <= part["l"] <= high:
-        raise ParameterError(f"{where} {device} l = {part['l']} um lies outside the model bins, {low} to {high} um")
-    if part["w"] / part["fingers"] < WIDTH_MIN[device]:
-        raise ParameterError(f"{where} {device} finger width {part['w'] / part['fingers']:g} um is under {WIDTH_MIN[device]} um")
-    return part
-
-
-def read_parameters(path):
-    path = Path(path)
-    data = read_parameter_file(path)
-    parts = {}
-    for cell, roles in ROLES.items():
-        tables = data.get(cell)
-        if not isinstance(tables, dict):
-            raise ParameterError(f"{path}: [{cell}] is missing")
-        unknown = sorted(set(tables) - set(roles))
-        if unknown:
-            raise ParameterError(f"{path}: [{cell}] has unknown roles {', '.join(unknown)}")
-        parts[cell] = {role: _part(cell, role, tables.get(role), path) for role in roles}
-    return parts
-
 
 def transistor(part):
     params = sky130.Sky130MosParams(w=part["w"], l=part["l"], nf=part["fingers"])
@@ -233,7 +131,7 @@ def bias(parts):
     return module
 
 
-def build(parameters):
+def build(parameters, name="lvref_buffered"):
     core_cell = core(parameters["core"])
     powerdown_cell = powerdown(parameters["powerdown"])
     buffer_cell = buffer(parameters["buffer"])
@@ -245,6 +143,7 @@ def build(parameters):
         ENB, TOP, VDDA, X, PBIAS, NBIAS, PCASCODE = h.Signals(7)
 
     top = lvref_buffered
+    top.name = name
     top.add(powerdown_cell(VDD=top.VDD, VSS=top.VSS, EN=top.EN, ENB=top.ENB, TOP=top.TOP, VDDA=top.VDDA, X=top.X, VREF=top.VREF), name="PD")
     top.add(core_cell(TOP=top.TOP, X=top.X, GATE=top.VREF, VSS=top.VSS), name="CORE")
     top.add(
@@ -262,10 +161,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("params")
     parser.add_argument("output", type=Path)
+    parser.add_argument("--top", default="lvref_buffered", help="name of the top cell, lvref for the signed-off block")
     arguments = parser.parse_args()
 
     try:
-        module = build(read_parameters(arguments.params))
+        module = build(read_parameters(arguments.params), arguments.top)
     except ParameterError as error:
         sys.exit(f"lvref_buffered: {error}")
     arguments.output.parent.mkdir(parents=True, exist_ok=True)

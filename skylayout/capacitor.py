@@ -1,4 +1,4 @@
-"""Matched arrays of kit MiM capacitors in common centroid, with dummies and one ring."""
+"""Kit MiM capacitors, alone or as matched arrays in common centroid, with a ring of dummies and one tap ring."""
 
 from dataclasses import dataclass
 
@@ -114,6 +114,8 @@ def place_rows(script, name, w, l, rows):
         drawn.append(members)
 
     array = Array(name, drawn)
+    if not array.side("b"):
+        return array
     first, second = centroid(array.side("a")), centroid(array.side("b"))
     distance = max(abs(first[0] - second[0]), abs(first[1] - second[1]))
     if distance > CENTROID_TOLERANCE:
@@ -275,3 +277,73 @@ def capacitor_array(script, name, w, l, units, rows=2, body="SUB"):
     frozen_wires = {net: tuple(shapes) for net, shapes in wires.items()}
     frozen_vias = {net: tuple(points) for net, points in vias.items()}
     return Capacitors(array, ports, frozen_wires, frozen_vias)
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    array: Array
+    ports: dict
+    wires: dict
+
+    @property
+    def ring(self):
+        return self.array.ring
+
+    @property
+    def unit(self):
+        return self.array.side("a")[0]
+
+
+def capacitor(script, name, w, l, body="SUB", label=False):
+    """One cap_mim_m3_1 of w by l um, inside a ring of eight dummies of its size and a substrate tap ring.
+
+    Ports are P on the top plate and N on the bottom plate, each a fourth-metal trunk at the right that runs
+    the array's full height, and the body on the ring. The ports are labelled only where label is set, so
+    that a cell that places the capacitor names its own nets.
+    """
+    if w <= 0 or l <= 0:
+        raise LayoutError(f"{name}: a capacitor needs a positive w and l, not {w} and {l}")
+    array = place_rows(script, name, w, l, ["A"])
+    unit = array.side("a")[0]
+    if not (unit.top.y0 <= unit.box.cy - VIA4 / 2 and unit.box.cy + VIA4 / 2 <= unit.top.y1 and unit.top.width >= VIA4):
+        raise LayoutError(f"{name}: a top plate of {w} by {l} um is too small for its via4 of {VIA4} um")
+    wires = {"P": [], "N": []}
+
+    # top plate onto fifth metal
+    y_top = snap(unit.box.cy)
+    via4(script, snap(unit.top.cx), y_top)
+
+    # bottom plate into the channel above
+    strip = unit.strip
+    _, y_bottom = channel_levels(unit.box, lower=False)
+    stub = Rect(strip.x0, strip.y1 - OVERLAP, strip.x1, y_bottom + BUS / 2)
+    wires["N"].append(("metal4", paint(script, "metal4", stub)))
+    via3(script, snap(strip.cx), y_bottom)
+
+    # buses and trunks
+    outline = array.outline
+    trunk_x = {net: snap(outline.x1 + TRUNK_CLEAR + TRUNK / 2 + index * TRUNK_PITCH) for index, net in enumerate(("N", "P"))}
+    start = snap(unit.top.cx - VIA4_PAD / 2)
+    bus = Rect(start, y_top - VIA4_PAD / 2, snap(trunk_x["P"] + VIA4_PAD / 2), y_top + VIA4_PAD / 2)
+    wires["P"].append(("metal5", paint(script, "metal5", bus)))
+    via4(script, trunk_x["P"], y_top)
+    bus = Rect(strip.x0, y_bottom - BUS / 2, snap(trunk_x["N"] + VIA3_PAD / 2), y_bottom + BUS / 2)
+    wires["N"].append(("metal3", paint(script, "metal3", bus)))
+    via3(script, trunk_x["N"], y_bottom)
+    trunks = {}
+    for net, x in trunk_x.items():
+        trunks[net] = paint(script, "metal4", Rect(x - TRUNK / 2, outline.y0, x + TRUNK / 2, outline.y1))
+        wires[net].append(("metal4", trunks[net]))
+
+    # ring, dummy ties and ports
+    extra = [shape for net in wires for _, shape in wires[net]]
+    array.ring = substrate_ring(script, [outline] + extra, name=body if label else None, index=3, use="ground")
+    tie_dummies(script, array)
+    ports = {}
+    for index, net in enumerate(("P", "N"), start=1):
+        trunk = trunks[net]
+        ports[net] = Rect(trunk.x0, trunk.cy - 0.2, trunk.x1, trunk.cy + 0.2).snapped()
+        if label:
+            port(script, net, "metal4", ports[net], index)
+    ports[body] = array.ring.label.snapped()
+    return Capacitor(array, ports, {net: tuple(shapes) for net, shapes in wires.items()})

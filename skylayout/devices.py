@@ -1,5 +1,6 @@
-"""Single-finger kit transistors drawn without a guard ring, and dummies."""
+"""Kit transistors of one or two fingers drawn without a guard ring, and dummies."""
 
+import math
 from dataclasses import dataclass
 
 from skylayout.route import GRID, Rect, paint, snap
@@ -17,16 +18,38 @@ STRIP_WIDTH = 0.23
 PAD_HEIGHT = 0.23
 PAD_HALF_MIN = 0.145
 
+# The kit's nf = 2 drawing puts its fingers 0.29 um apart around one shared strip, with the nf = 1 frame
+# around both. Its w is the width of one finger, and it leaves the two gates apart.
+FINGER_SPACE = 0.29
+FINGERS = (1, 2)
+
 
 @dataclass(frozen=True)
 class Unit:
     device: str
     w: float
     l: float
+    fingers: int = 1
+
+    def __post_init__(self):
+        if self.fingers not in FINGERS:
+            raise ValueError(f"{self.device}: {self.fingers} fingers is not one of {FINGERS}")
+        if abs(snap(self.finger) - self.finger) > 1e-9:
+            raise ValueError(f"{self.device}: w {self.w} um in {self.fingers} fingers is off the {GRID} um grid")
 
     @classmethod
     def of(cls, device):
-        return cls(device.device, device.w, device.l)
+        return cls(device.device, device.w, device.l, getattr(device, "fingers", 1))
+
+    @property
+    def finger(self):
+        """Width of one finger, which the kit generator takes as its w."""
+        return self.w / self.fingers
+
+    @property
+    def drawn(self):
+        """The finger's diffusion as the kit draws it, centred on the grid, so half of it rounds up to the grid."""
+        return round(2 * GRID * math.ceil(round(self.finger / (2 * GRID), 6)), 3)
 
     @property
     def family(self):
@@ -38,11 +61,11 @@ class Unit:
 
     @property
     def width(self):
-        return snap(self.l + 2 * self.frame["side"])
+        return snap(self.fingers * self.l + (self.fingers - 1) * FINGER_SPACE + 2 * self.frame["side"])
 
     @property
     def height(self):
-        return snap(self.w + 2 * self.frame["end"])
+        return snap(self.drawn + 2 * self.frame["end"])
 
 
 @dataclass(frozen=True)
@@ -62,32 +85,54 @@ class Instance:
 
     def _strip(self, x0):
         y0 = self.y + self.unit.frame["end"]
-        return Rect(x0, y0, x0 + STRIP_WIDTH, y0 + self.unit.w)
+        return Rect(x0, y0, x0 + STRIP_WIDTH, y0 + self.unit.drawn)
+
+    def _gate_x(self, finger):
+        """Left edge of a finger's gate."""
+        return self.x + self.unit.frame["side"] + finger * (self.unit.l + FINGER_SPACE)
 
     @property
     def left(self):
-        side = self.unit.frame["side"]
-        return self._strip(self.x + side - STRIP_INSET - STRIP_WIDTH)
+        return self._strip(self._gate_x(0) - STRIP_INSET - STRIP_WIDTH)
 
     @property
     def right(self):
-        side = self.unit.frame["side"]
-        return self._strip(self.x + side + self.unit.l + STRIP_INSET)
+        return self._strip(self._gate_x(self.unit.fingers - 1) + self.unit.l + STRIP_INSET)
+
+    @property
+    def middle(self):
+        """The strip that two fingers share."""
+        if self.unit.fingers != 2:
+            raise ValueError(f"{self.name}: a unit of {self.unit.fingers} finger has no middle strip")
+        return self._strip(self._gate_x(0) + self.unit.l + STRIP_INSET)
+
+    def pads(self, y0):
+        """One gate pad a finger at height y0."""
+        half = max(self.unit.l / 2 - 0.02, PAD_HALF_MIN)
+        return [Rect(cx - half, y0, cx + half, y0 + PAD_HEIGHT) for cx in (self._gate_x(finger) + self.unit.l / 2 for finger in range(self.unit.fingers))]
 
     def _pad(self, y0):
-        half = max(self.unit.l / 2 - 0.02, PAD_HALF_MIN)
-        cx = self.box.cx
-        return Rect(cx - half, y0, cx + half, y0 + PAD_HEIGHT)
+        pads = self.pads(y0)
+        return Rect(pads[0].x0, y0, pads[-1].x1, y0 + PAD_HEIGHT)
+
+    @property
+    def top_y(self):
+        end, pad = self.unit.frame["end"], self.unit.frame["pad"]
+        return self.y + end + self.unit.drawn + pad
+
+    @property
+    def bottom_y(self):
+        end, pad = self.unit.frame["end"], self.unit.frame["pad"]
+        return self.y + end - pad - PAD_HEIGHT
 
     @property
     def top(self):
-        end, pad = self.unit.frame["end"], self.unit.frame["pad"]
-        return self._pad(self.y + end + self.unit.w + pad)
+        """The gate pad above, across every finger."""
+        return self._pad(self.top_y)
 
     @property
     def bottom(self):
-        end, pad = self.unit.frame["end"], self.unit.frame["pad"]
-        return self._pad(self.y + end - pad - PAD_HEIGHT)
+        return self._pad(self.bottom_y)
 
 
 def internal(value):
@@ -109,9 +154,15 @@ def generate(script, device, name, parameters, box):
 
 
 def place(script, name, unit, x, y):
-    """Draw a kit transistor with its box's lower left corner at (x, y)."""
+    """Draw a kit transistor with its box's lower left corner at (x, y).
+
+    The gate pads of two fingers are joined on first metal above and below, across the shared strip's ends.
+    """
     instance = Instance(name, unit, snap(x), snap(y))
-    generate(script, unit.device, name, f"w {unit.w:.3f} l {unit.l:.3f} nf 1 guard 0", instance.box)
+    generate(script, unit.device, name, f"w {unit.finger:.3f} l {unit.l:.3f} nf {unit.fingers} guard 0", instance.box)
+    if unit.fingers > 1:
+        paint(script, "metal1", instance.top)
+        paint(script, "metal1", instance.bottom)
     return instance
 
 

@@ -77,6 +77,10 @@ def run(script, folder, name="layout"):
     """Run a Script or Tcl text in Magic; a Tcl error or a missing end marker raises MagicError."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+
+    # Clear cells of an earlier run, since Magic's load reads a .mag it finds and the script only paints onto it.
+    for stale in folder.glob("*.mag"):
+        stale.unlink()
     body = script.text() if isinstance(script, Script) else str(script)
     (folder / f"{name}.body.tcl").write_text(body)
     (folder / f"{name}.tcl").write_text(

@@ -86,8 +86,8 @@ def pattern(units, rows=1):
     return [base if index % 2 == 0 else swapped(base) for index in range(rows)]
 
 
-def place_rows(script, name, device, l, rows):
-    """Draw rows of bars named by letter, with a dummy bar at each row end."""
+def place_rows(script, name, device, l, rows, x=0.0, y=0.0):
+    """Draw rows of bars named by letter, with a dummy bar at each row end, the lowest row's first bar at (x, y)."""
     gap = GAP[device]
     pitch = RESISTOR_WIDTH[device] + gap
     height = l + 2 * END
@@ -98,7 +98,7 @@ def place_rows(script, name, device, l, rows):
         for column, letter in enumerate("D" + letters + "D"):
             side = "dummy" if letter == "D" else letter.lower()
             counts[side] = counts.get(side, 0) + 1
-            bar = place(script, f"{name}__{side}{counts[side]}", device, l, column * pitch, row_index * (height + BAND))
+            bar = place(script, f"{name}__{side}{counts[side]}", device, l, x + column * pitch, y + row_index * (height + BAND))
             members.append(Member(side, row_index, bar))
         drawn.append(members)
     return Array(name, drawn)
@@ -226,11 +226,7 @@ class Resistors:
 PORTS = ("PA", "NA", "PB", "NB")
 
 
-def resistor_array(script, name, device, l, units, connection="series", rows=1, body="SUB"):
-    """Two matched halves A and B of units kit poly resistors each, joined in series or in parallel.
-
-    Ports are PA, NA, PB and NB on second metal at the array's sides and the body on the ring.
-    """
+def check_bar(name, device, l):
     if device not in RESISTOR_WIDTH:
         raise LayoutError(f"{name}: device {device!r} is not one of {', '.join(RESISTOR_WIDTH)}")
     if l < RESISTOR_LENGTH_MIN:
@@ -238,6 +234,14 @@ def resistor_array(script, name, device, l, units, connection="series", rows=1, 
     # Refuse lengths off a 0.01 um grid, since the kit centres the bar and rounds its half length to the 0.005 um grid.
     if abs(round(l / LENGTH_GRID) * LENGTH_GRID - l) > 1e-6:
         raise LayoutError(f"{name}: l = {l} um is not a multiple of {LENGTH_GRID} um")
+
+
+def resistor_array(script, name, device, l, units, connection="series", rows=1, body="SUB"):
+    """Two matched halves A and B of units kit poly resistors each, joined in series or in parallel.
+
+    Ports are PA, NA, PB and NB on second metal at the array's sides and the body on the ring.
+    """
+    check_bar(name, device, l)
     if connection not in CONNECTIONS:
         raise LayoutError(f"{name}: connection {connection!r} is not one of {', '.join(CONNECTIONS)}")
     letters = pattern(units, rows)
@@ -271,3 +275,52 @@ def resistor_array(script, name, device, l, units, connection="series", rows=1, 
     ports[body] = port(script, body, "metal1", array.ring.label, len(PORTS) + 1, use="ground")
     return Resistors(array, ports, wiring)
 
+
+
+@dataclass(frozen=True)
+class Serpentine:
+    array: Array
+    ports: dict
+
+    @property
+    def ring(self):
+        return self.array.ring
+
+
+def serpentine(script, name, device, l, segments, rows=1, body="SUB", label=False, x=0.0, y=0.0):
+    """One resistor of segments kit bars of l um each, joined in series from P to N, with a dummy bar at each row end.
+
+    Rows run left to right and right to left by turns. P and N are on second metal at the array's sides and
+    the body on the ring. The ports are labelled only where label is set, so that a cell that places the
+    resistor names its own nets. The lowest row's first bar has its lower left corner at (x, y).
+    """
+    check_bar(name, device, l)
+    if isinstance(segments, bool) or not isinstance(segments, int) or segments < 1:
+        raise LayoutError(f"{name}: a serpentine needs at least one segment, not {segments!r}")
+    if isinstance(rows, bool) or not isinstance(rows, int) or rows < 1:
+        raise LayoutError(f"{name}: a serpentine needs at least one row, not {rows!r}")
+    if segments % rows:
+        raise LayoutError(f"{name}: {segments} segments do not share evenly among {rows} rows")
+
+    # bars and chain
+    array = place_rows(script, name, device, l, ["A" * (segments // rows)] * rows, x, y)
+    chain = [[member for member in row if not member.dummy] for row in array.rows]
+    places = columns(array)
+    shapes = [array.outline]
+    ends = {}
+    for net in series_nets("a", chain):
+        drawn, outs, _ = draw_net(script, net, array, places)
+        shapes += drawn
+        if outs:
+            ends[net.name] = outs[0]
+
+    # ring and ports
+    array.ring = substrate_ring(script, shapes, name=body if label else None, index=3)
+    tie_dummies(script, array, array.ring)
+    ports = {}
+    for index, (net, end) in enumerate((("P", "PA"), ("N", "NA")), start=1):
+        ports[net] = Rect.around(*ends[end], STRAP).snapped()
+        if label:
+            port(script, net, "metal2", ports[net], index)
+    ports[body] = array.ring.label.snapped()
+    return Serpentine(array, ports)

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from skylayout import magic
-from skylayout.capacitor import CHANNEL, NETS, capacitor_array
+from skylayout.capacitor import CHANNEL, NETS, capacitor, capacitor_array
 from skylayout.pair import LayoutError, centroid
 from skylayout.params import read_primitives
 from skylayout.route import Rect
@@ -185,3 +185,72 @@ def test_project_instance_builds():
     drawn = capacitor_array(magic.Script(instance.name), "mim", instance.w, instance.l, instance.units, rows=instance.rows)
     assert drawn.ring.outer.width == pytest.approx(58.70)
     assert drawn.ring.outer.height == pytest.approx(33.14)
+
+
+def single(w=5.0, l=5.0, **options):
+    script = magic.Script("case")
+    return script, capacitor(script, "kick", w, l, **options)
+
+
+def test_single_drawn_by_the_kit_inside_eight_dummies():
+    script, drawn = single()
+    calls = [line for line in script.lines if line.startswith("magic::gencell")]
+    assert len(calls) == 9
+    assert all(line.endswith("w 5.000 l 5.000 nx 1 ny 1 dummy 0 square 0") and "guard" not in line for line in calls)
+    assert sorted(line.split()[2] for line in calls) == sorted(["kick__a1"] + [f"kick__dummy{n}" for n in range(1, 9)])
+    array = drawn.array
+    assert [len(row) for row in array.rows] == [3, 3, 3]
+    assert drawn.unit is array.rows[1][1].instance
+    for member in array.members:
+        assert inside(member.instance.box, drawn.ring.inner)
+
+
+def test_single_plates_reach_their_trunks():
+    script, drawn = single()
+    shapes = painted(script)
+    unit = drawn.unit
+    via4s = [rect for layer, rect in shapes if layer == "via4"]
+    assert len([via for via in via4s if inside(via, unit.top)]) == 1
+    stubs = [rect for layer, rect in drawn.wires["N"] if layer == "metal4" and overlaps(rect, unit.strip)]
+    assert len(stubs) == 1
+    for net in ("P", "N"):
+        trunk = drawn.wires[net][-1][1]
+        assert inside(drawn.ports[net], trunk)
+        assert trunk.x0 > drawn.array.outline.x1
+        assert trunk.y0 == pytest.approx(drawn.array.outline.y0) and trunk.y1 == pytest.approx(drawn.array.outline.y1)
+        for _, rect in drawn.wires[net]:
+            assert inside(rect, drawn.ring.inner)
+    plates = [member.instance.capm for member in drawn.array.members]
+    buses = [rect for layer, rect in drawn.wires["N"] if layer == "metal3"]
+    assert min(gap(bus, plate) for bus in buses for plate in plates if plate != unit.capm) >= CAPM_TO_METAL3
+
+
+def test_single_dummies_tied_to_the_ring():
+    script, drawn = single()
+    shapes = painted(script)
+    sides = [drawn.ring.bottom, drawn.ring.top, drawn.ring.left, drawn.ring.right]
+    via2s = [rect for layer, rect in shapes if layer == "via2"]
+    assert len(via2s) == 8
+    for unit in drawn.array.dummies:
+        assert any(layer == "metal4" and overlaps(rect, unit.top) and overlaps(rect, unit.strip) for layer, rect in shapes)
+        tabs = [rect for layer, rect in shapes if layer == "metal3" and overlaps(rect, unit.box)]
+        assert len(tabs) == 1, unit.name
+        assert any(inside(via, tabs[0]) and any(inside(via, side) for side in sides) for via in via2s), unit.name
+
+
+def test_single_labels_only_when_asked():
+    script, drawn = single(body="VSS")
+    assert not [line for line in script.lines if line.startswith(("label", "port make"))]
+    assert list(drawn.ports) == ["P", "N", "VSS"]
+    assert drawn.ports["VSS"] == drawn.ring.label.snapped()
+    script, drawn = single(label=True)
+    made = [line for line in script.lines if line.startswith("port make")]
+    assert sorted(made) == ["port make 1", "port make 2", "port make 3"]
+    labels = [line.split()[1] for line in script.lines if line.startswith("label ")]
+    assert sorted(labels) == ["N", "P", "SUB"]
+
+
+@pytest.mark.parametrize("w, l, message", [(0.0, 5.0, "positive"), (5.0, -1.0, "positive"), (5.0, 1.0, "too small"), (1.0, 5.0, "too small")])
+def test_single_impossible_sizes_refused(w, l, message):
+    with pytest.raises(LayoutError, match=message):
+        single(w, l)

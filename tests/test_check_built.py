@@ -21,17 +21,22 @@ def built(tmp_path_factory):
         name: [sys.executable, "generators/primitives_layout.py", "params/primitives.toml", name, str(folder / f"{name}.gds")]
         for name in PRIMITIVES
     }
-    commands["lvref"] = [sys.executable, "generators/lvref_layout.py", "params/lvref.toml", str(folder / "lvref.gds")]
+    commands["lvref"] = [sys.executable, "generators/lvref_layout.py", "params/lvref_buffered.toml", str(folder / "lvref.gds")]
     for name, command in commands.items():
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         assert result.returncode == 0, result.stderr
     return folder
 
 
+# lvref holds its arrays in cells of their own; the cases act on the core's cell.
+HOLDERS = {"lvref": "lvref_core"}
+
+
 def load(path):
     layout = db.Layout()
     layout.read(str(path))
-    return layout, layout.top_cell()
+    holder = HOLDERS.get(Path(path).stem)
+    return layout, layout.cell(holder) if holder else layout.top_cell()
 
 
 def units(top):

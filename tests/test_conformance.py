@@ -76,7 +76,7 @@ def test_planted_size_slip_fails(copy):
         ("benches/lvref/temp.sp", "dc temp -40 85 1", "dc temp -40 84 1", False),
         ("benches/lvref/line.sp", "dc vdd 1.2 1.8 10m", "dc vdd 1.21 1.8 10m", False),
         ("benches/lvref/line.sp", "dc vdd 1.2 1.8 10m", "dc vdd 1.2 1.79 10m", False),
-        ("benches/lvref/supply.sp", "dc vdd 0 1.8 1m", "dc vdd 0 1.79 1m", False),
+        ("benches/lvref/supply.sp", "dc vdd 0 1.8 2m", "dc vdd 0 1.79 2m", False),
         ("benches/lvref/supply.sp", "0.95 * vref_full", "0.96 * vref_full", False),
         ("benches/lvref/startup_en.sp", "let band = 0.01 * vref_dc", "let band = 0.0101 * vref_dc", False),
         ("benches/lvref/restart_en.sp", "let band = 0.01 * vref_dc", "let band = 0.0099 * vref_dc", False),
@@ -128,6 +128,28 @@ def test_missing_files_fail(copy):
     (copy / "doc" / "lvref_study.md").unlink()
     with pytest.raises(conformance.ConformanceError, match="no such file"):
         conformance.size_findings(copy)
+
+
+def test_buffered_sizes_are_the_startup_study_run():
+    assert conformance.buffered_findings() == []
+
+
+@pytest.mark.parametrize(
+    "old, new, expected",
+    [
+        ("units = 4\nfingers = 2", "units = 2\nfingers = 2", "[core.m2] units is 2, the start-up study ran 4"),
+        ("l = 950.0", "l = 800.0", "[bias.resistor] l is 800.0, the start-up study ran 950.0"),
+    ],
+)
+def test_buffered_size_slip_fails(copy, old, new, expected):
+    edit(copy, "params/lvref_buffered.toml", old, new)
+    assert conformance.buffered_findings(copy) == [f"params/lvref_buffered.toml: {expected}"]
+
+
+def test_startup_report_without_sizes_fails(copy):
+    edit(copy, "doc/lvref_startup.md", "The parameter file as this run read it:", "Sizes:")
+    with pytest.raises(conformance.ConformanceError, match="no block of the sizes it ran"):
+        conformance.buffered_findings(copy)
 
 
 def test_study_without_sizes_fails(copy):

@@ -22,3 +22,19 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(magic.MagicError, match="no magicrc"):
         magic.run(magic.Script("any"), tmp_path)
+
+
+def test_cells_of_an_earlier_run_are_cleared(tmp_path):
+    first = magic.Script("cell")
+    first.paint("metal2", 0, 0, 5, 5)
+    first.add("writeall force")
+    magic.run(first, tmp_path)
+    assert "metal2" in (tmp_path / "cell.mag").read_text()
+
+    # A second run that paints only metal1 must not keep the first run's metal2.
+    second = magic.Script("cell")
+    second.paint("metal1", 0, 0, 1, 1)
+    second.add("writeall force")
+    magic.run(second, tmp_path)
+    text = (tmp_path / "cell.mag").read_text()
+    assert "metal1" in text and "metal2" not in text

@@ -5,7 +5,7 @@ import pytest
 from skylayout import magic
 from skylayout.pair import LayoutError
 from skylayout.params import ResistorInstance, read_primitives
-from skylayout.resistor import TRACK, TIE, pattern, resistor_array
+from skylayout.resistor import TRACK, TIE, pattern, resistor_array, serpentine
 from skylayout.route import Rect
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -250,3 +250,99 @@ def test_project_instance_builds():
     assert len(drawn.array.dummies) == 2 * instance.rows
     ring = drawn.ring
     assert ring.inner.x0 < drawn.array.outline.x0 and drawn.array.outline.x1 < ring.inner.x1
+
+
+def snake(segments=6, rows=1, l=5.0, **keywords):
+    script = magic.Script("case")
+    return script, serpentine(script, "chain", DEVICE, l, segments, rows=rows, **keywords)
+
+
+@pytest.mark.parametrize("segments, rows", [(6, 1), (5, 1), (6, 2), (8, 2)])
+def test_serpentine_rows_end_in_dummies(segments, rows):
+    _, drawn = snake(segments, rows)
+    assert len(drawn.array.rows) == rows
+    for row in drawn.array.rows:
+        assert row[0].dummy and row[-1].dummy
+        assert len(row) == segments // rows + 2
+        assert not any(member.dummy for member in row[1:-1])
+
+
+@pytest.mark.parametrize("segments, rows, l", [(8, 1, 118.75), (38, 2, 25.0), (5, 1, 3.0)])
+def test_serpentine_segments_add_up(segments, rows, l):
+    script, drawn = snake(segments, rows, l)
+    calls = [line for line in script.lines if line.startswith("magic::gencell") and "__a" in line]
+    assert len(calls) == segments
+    total = sum(float(line.split(" l ")[1].split()[0]) for line in calls)
+    assert total == pytest.approx(segments * l, abs=1e-6)
+
+
+@pytest.mark.parametrize("segments, rows", [(6, 1), (5, 1), (6, 2), (8, 2), (9, 3)])
+def test_serpentine_chain_runs_from_p_to_n(segments, rows):
+    script, drawn = snake(segments, rows)
+    net_at, ends = unit_nets(script, drawn)
+    here, stop = net_at(drawn.ports["P"].cx, drawn.ports["P"].cy), net_at(drawn.ports["N"].cx, drawn.ports["N"].cy)
+    assert here != stop
+    left = {name: (top, bottom) for name, (_, top, bottom) in ends.items()}
+    assert len(left) == segments
+    while left:
+        step = [name for name, pins in left.items() if here in pins]
+        assert len(step) == 1, f"{len(step)} bars leave one node"
+        top, bottom = left.pop(step[0])
+        here = bottom if here == top else top
+    assert here == stop
+
+
+@pytest.mark.parametrize("rows", [1, 2])
+def test_serpentine_dummies_tied_to_its_ring(rows):
+    script, drawn = snake(6, rows)
+    straps = painted(script, "metal1")
+    assert len(drawn.array.dummies) == 2 * rows
+    for bar in drawn.array.dummies:
+        for end in ("top", "bottom"):
+            y = bar.level(end, TIE)
+            ties = [rect for rect in straps if holds(rect, bar.cx, y)]
+            assert any(touches(rect, drawn.ring.left) or touches(rect, drawn.ring.right) for rect in ties), f"{bar.name} {end} is loose"
+
+
+def test_serpentine_labels_only_when_asked():
+    script, drawn = snake()
+    assert list(drawn.ports) == ["P", "N", "SUB"]
+    assert drawn.ports["SUB"] == drawn.ring.label.snapped()
+    assert not [line for line in script.lines if line.startswith(("label", "port"))]
+    script, drawn = snake(body="VSS", label=True)
+    assert list(drawn.ports) == ["P", "N", "VSS"]
+    labels = [line.split()[1] for line in script.lines if line.startswith("label")]
+    made = [line for line in script.lines if line.startswith("port make")]
+    assert labels == ["VSS", "P", "N"]
+    assert sorted(made) == [f"port make {index}" for index in range(1, 4)]
+
+
+def test_serpentine_moves_whole():
+    _, home = snake(6, 2)
+    _, moved = snake(6, 2, x=10.0, y=-4.0)
+    for first, second in zip(home.array.members, moved.array.members):
+        assert (second.instance.x, second.instance.y) == pytest.approx((first.instance.x + 10.0, first.instance.y - 4.0))
+    for net in ("P", "N"):
+        assert moved.ports[net].cx == pytest.approx(home.ports[net].cx + 10.0)
+        assert moved.ports[net].cy == pytest.approx(home.ports[net].cy - 4.0)
+    assert moved.ring.outer.x0 == pytest.approx(home.ring.outer.x0 + 10.0)
+
+
+@pytest.mark.parametrize(
+    "arguments, message",
+    [
+        ((0, 1), "at least one segment"),
+        ((6.0, 1), "at least one segment"),
+        ((6, 0), "at least one row"),
+        ((6, 4), "share evenly"),
+    ],
+)
+def test_serpentine_refuses_impossible_chains(arguments, message):
+    with pytest.raises(LayoutError, match=message):
+        snake(*arguments)
+
+
+@pytest.mark.parametrize("keywords, message", [({"l": 0.3}, "under"), ({"l": 10.005}, "multiple of")])
+def test_serpentine_refuses_bad_bars(keywords, message):
+    with pytest.raises(LayoutError, match=message):
+        snake(**keywords)

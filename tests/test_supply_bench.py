@@ -8,7 +8,7 @@ from characterise import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURES = ["vmin", "vmin_band", "vref_peak"]
-STEP = 1e-3
+STEP = 2e-3
 
 # VREF as breakpoints of VDD. Those ending at 0.2 V have a 5% band of 0.19 V to 0.21 V.
 SHAPES = {

@@ -5,7 +5,7 @@ cload vref 0 2p
 
 .control
 set num_threads=1
-dc vdd 0 1.8 1m
+dc vdd 0 1.8 2m
 
 let last = length(v(vref)) - 1
 let vref_full = v(vref)[last]
