@@ -18,13 +18,13 @@ Findings of the design review
    * - F1
      - At ss, -40 C and 1.2 V the bare core charges 2 pF far slower than 100 us, and switched copies of the core cannot close the gap because each copy brings its capacitance with its conductance.
      - serious
-     - No boost is built. The buffered gate of the plan is the assist, and it exists at schematic level only, so the bare core stands in the layout. In ``make startup-study`` at commit 52c4998 the buffered gate's slowest start-up case took 54.9 us. In the sign-off run of the first layout the bare core settled in 75 ms at ss_cold, 0.5 ms at tt and 33 us at ff_hot. With the pair and sizes of the pair study it settles in 16 ms at ss_cold, 151 us at tt and 13 us at ff_hot, in the sign-off run on a clean checkout of commit c8bcdb5.
-     - Open items lvref:spec:startup_vdd and lvref:spec:startup_en.
+     - No boost is built. The buffered gate of the plan is the assist, and it is now the signed-off lvref. The bare core had settled in 75 ms at ss_cold with the first layout and in 16 ms with the pair study's sizes. In ``make signoff`` on the views of commit ddb73ab the extracted buffered gate settles in 56.7 us at ss_cold, 22.3 us at tt and 14.7 us at ff_hot after a VDD step, and in 83.2 us at most over the seven corners of our own.
+     - The rows startup_vdd and startup_en at every corner of signoff/lvref.toml.
    * - F2
      - Under mismatch the step at hand-over leaves the 1% band, and signoff judges the start-up rows without mismatch.
      - serious
-     - The buffered gate has no hand-over, so no step is left to bound. Both start-up benches run over 40 mismatch samples at ss, -40 C instead, and in ``make startup-study`` at commit 52c4998 the slowest sample took 62.1 us on the schematic top.
-     - Open item missing:startup_mismatch, until the same run passes on the extracted netlist.
+     - The buffered gate has no hand-over, so no step is left to bound. Both start-up benches run over 40 mismatch samples at ss, -40 C instead. In ``make signoff`` on the views of commit ddb73ab the slowest extracted sample took 72.8 us.
+     - Our rows startup_vdd_mismatch and startup_en_mismatch in signoff/lvref.toml.
    * - F3
      - With the L ratio chosen near 0.5 the far sweep end moves the TC by too little, and the lratio_far_end fault goes uncaught.
      - serious
@@ -59,7 +59,7 @@ Findings of the design review
 Cases of the second review
 --------------------------
 
-The second review found five cases by reading the plan and the specification. Each case is written here as a rule for the part it concerns and stays open under the item named. S1 to S3 were written for a one-shot window, which the buffered gate replaced. Their cases now run in ``make startup-study`` on the schematic top, and at commit 52c4998 every one of them started within 54.9 us. The premise of S4 holds for the first layout: the supply current in the sign-off run went from 0.0011 nA at ss_cold and -40 C to 4.9 nA at ff_hot and 85 C, a spread of about 4,500 times.
+The second review found five cases by reading the plan and the specification. Each case is written here as a rule for the part it concerns, with the item that covers it. S1 to S3 were written for a one-shot window, which the buffered gate replaced. Their cases now run in ``make startup-study`` on the schematic top, and at commit 52c4998 every one of them started within 54.9 us. The premise of S4 holds for the first layout: the supply current in the sign-off run went from 0.0011 nA at ss_cold and -40 C to 4.9 nA at ff_hot and 85 C, a spread of about 4,500 times.
 
 .. list-table::
    :header-rows: 1
@@ -68,19 +68,19 @@ The second review found five cases by reading the plan and the specification. Ea
    * - Case
      - What fails
      - Rule for the part
-     - Open item
+     - Covered by
    * - S1
      - The one-shot window follows R and C, but the core's settling follows the transistors. By the review's figures, at ss and -40 C with R and C low the window is about 40% shorter than at the locked ss_cold corner, and VREF then takes about 285 us.
      - Size the window at ss and -40 C with R and C low, and run both start-up benches there as a required study case of our own beside the locked corners.
-     - lvref:spec:startup_vdd, lvref:spec:startup_en
+     - The corner ss_cold_low of signoff/lvref.toml, where the extracted block starts in 42.1 us at most.
    * - S2
      - A short EN-low pulse or a short VDD dip leaves the timing capacitor charged, so the next start gets almost no window and the bare core charges 2 pF.
      - A switch discharges the timing capacitor quickly whenever EN is low or VDD collapses. Start-up cases after a 5 us EN-low pulse and after a short VDD dip join the start-up study.
-     - lvref:spec:startup_vdd, lvref:spec:startup_en
+     - Our row restart_en at every corner, 83.2 us at most after extraction, and the study's VDD-dip cases.
    * - S3
      - No bench starts the block at 1.0 V, where it must still work. An OTA that needs 1.1 V passes every row and fails there.
      - The start-up assist must work at 1.0 V. Both start-up benches run at ss, -40 C and 1.0 V as a required study case.
-     - lvref:spec:startup_vdd, lvref:spec:startup_en
+     - The five corners of our own at 1.0 V in signoff/lvref.toml.
    * - S4
      - A ramp current mirrored from the core varies 3,000 times over the corners, so no one clock serves the converter at both ends.
      - The ramp current comes from a bias with bounded spread, such as buffered VREF across an xhigh_po resistor, and one realistic clock frequency holds at all corners.
@@ -108,7 +108,7 @@ This review read the plan's start-up revision, an always-on buffer with a preset
      - The time budget of the window, the core node and the buffer's lag did not add up, about 101 us to 116 us at ss, -40 C.
      - serious
      - The buffered gate has no window and no hand-over. Start-up is budgeted as a whole at 80 us. The slowest of the six cases took 54.9 us and the slowest of 40 mismatch samples 62.1 us.
-     - The start-up study's budgets at schematic level. Open items lvref:spec:startup_vdd, lvref:spec:startup_en and missing:startup_mismatch until the layout is extracted.
+     - The start-up study's budgets at schematic level, and the start-up rows of signoff/lvref.toml on the extracted layout.
    * - G2
      - An RC window is bounded at one end only, so it is too long at R and C high or too short at R and C low.
      - serious
@@ -207,17 +207,17 @@ These reviews ran the schematic buffered gate at cases its own study does not co
      - VREF never settled at sf, 85 C, 1.0 V. It swung between 0.190 V and 0.209 V, and VREF at 1.0 V was 0.857 of its 1.8 V value.
      - serious
      - The core's header (pfet_01v8 1/4) passed 104 nA of the 236 nA the core draws, sat in saturation and raised the return ratio at M2's gate to 113, with a phase margin of -9.7 degrees at 149 kHz (exploratory loop run on the parameters of commit 270c823). Both headers are now sized by the study's header ratio at a 10 mV drop. The core's header is one 5/0.5 unit where 0.46 is needed. The return ratio is 1.296 with 138.3 degrees, and VREF at 1.0 V is within 0.35% of its 1.8 V value.
-     - The study's cases sf and fs at -40 C and 85 C, 1.0 V, R and C high and low, with start-up, phase margin, VREF at 1.0 V and the header ratio. Corners of our own in signoff once the gate is laid out, which is open under missing:mixed_corners.
+     - The study's cases sf and fs at -40 C and 85 C, 1.0 V, R and C high and low, with start-up, phase margin, VREF at 1.0 V and the header ratio. The corners sf_cold_1v0, sf_hot_1v0, fs_cold_1v0 and fs_hot_1v0 of signoff/lvref.toml, where every binding row is met on the extracted layout.
    * - K2
      - Start-up took 124 us to 145 us at sf, -40 C, 1.0 V, with VDDA at 0.73 V to 0.77 V behind its 10/0.5 header.
      - serious
-     - VDDA's header is sixteen 5/0.5 units where 12.6 are needed at sf, -40 C, R and C low. Start-up there takes 42.3 us at most.
+     - VDDA's header is sixteen 5/0.5 units where 12.6 are needed at sf, -40 C, R and C low. Start-up there takes 42.2 us at most.
      - As K1.
    * - K3
      - Start-up took 102.9 us at fs, -40 C, 1.0 V, R and C high, with the core carrying 77 pA into C_X.
      - serious
-     - C_X is 9 x 9 um in place of 10.25 x 10.25 um, the tail 1.4/2 and the kick 1/1. The case takes 71.4 us, the slowest of the fourteen. The design note records the attempts, since this margin is the smallest of the study.
-     - As K1, with the 40-sample start-up at ss, -40 C (slowest 73.4 us).
+     - C_X is 8.5 x 8.5 um in place of 10.25 x 10.25 um, the tail 1.4/2 and the kick 1/1. In the study the case takes 49.5 us, and after extraction 80.1 us after a VDD step and 83.2 us after an EN pulse, the slowest of the block. The design note records the attempts.
+     - As K1, with the 40-sample start-up at ss, -40 C (slowest 76.8 us in the study, 72.8 us after extraction).
    * - K4
      - A 10 ms supply ramp lifted VREF to 0.50 V to 0.52 V near a VDD of 0.9 V at fs, -40 C.
      - minor
@@ -247,7 +247,7 @@ These reviews ran the schematic buffered gate at cases its own study does not co
      - The supply current at sf, 85 C, 1.8 V, R low was 443 nA, 470 nA with the resistor's coefficient, outside every budget.
      - serious
      - The bias resistor is 950 um in place of 800 um. The study budgets the supply current at sf, ff and fs at 85 C, 1.8 V, R low, with and without the coefficient. The largest is 438 nA with the coefficient at sf.
-     - The study's supply-current budgets, and the iq row at our own corner once the gate is laid out (missing:mixed_corners).
+     - The study's supply-current budgets, and the iq row at our own corner sf_hot_low, 416 nA on the extracted layout.
    * - L3
      - The header rule named the wrong corner and the wrong current.
      - serious

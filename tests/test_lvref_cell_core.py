@@ -119,9 +119,11 @@ def test_devices_from_the_parts(parts):
     sinks = [name for name in active if name.startswith("core__b")]
     assert len(stack) == parts["m1"]["units"]
     assert len(sinks) == parts["m2"]["units"]
-    assert {active[name] for name in stack} == {("nfet_03v3_nvt", "w 1.200 l 0.500 nf 1 guard 0")}
-    assert {active[name] for name in sinks} == {("nfet_01v8_lvt", "w 8.925 l 4.000 nf 2 guard 0")}
-    assert active["cx__a1"] == ("cap_mim_m3_1", "w 9.000 l 9.000 nx 1 ny 1 dummy 0 square 0")
+    m1, m2, cx = parts["m1"], parts["m2"], parts["capacitor"]
+    assert {active[name] for name in stack} == {(m1["device"], f"w {m1['w']:.3f} l {m1['l']:.3f} nf 1 guard 0")}
+    finger = m2["w"] / m2["fingers"]
+    assert {active[name] for name in sinks} == {(m2["device"], f"w {finger:.3f} l {m2['l']:.3f} nf {m2['fingers']} guard 0")}
+    assert active["cx__a1"] == (cx["device"], f"w {cx['w']:.3f} l {cx['l']:.3f} nx 1 ny 1 dummy 0 square 0")
     dummies = [name for _, name, _, _ in drawn if "__dummy" in name]
     assert len([name for name in dummies if name.startswith("cx__")]) == 8
     assert len([name for name in dummies if name.startswith("core__")]) == 2 * 7 + 2 * 2

@@ -1,6 +1,6 @@
 # Blerin
 
-Blerin is a Python library of SKY130 layout primitives, `skylayout`, and the first block built with it, `lvref`. The block is the low-voltage form of the two-transistor work-function reference. A native nfet_03v3_nvt stack (M1) with its gate on ground feeds a diode-connected nfet_01v8_lvt (M2), and the two thresholds set VREF. The lvref pair study chose that pair and its sizes. An enable inverter drives a pfet header and an nfet pull-down that turn the core off. The plan for the block, its layout and its sign-off lives in the project's architecture document.
+Blerin is a Python library of SKY130 layout primitives, `skylayout`, and the first block built with it, `lvref`. The block is the low-voltage form of the two-transistor work-function reference. A native nfet_03v3_nvt stack (M1) with its gate on ground feeds an nfet_01v8_lvt (M2), and the two thresholds set VREF. The lvref pair study chose that pair. In the buffered gate, M2's gate sits on VREF, which a folded-cascode buffer drives from the core node with a Vgs/R bias, so that the 2 pF load does not slow the core. An enable inverter drives the headers, clamps and pull-downs that turn it all off. The plan for the block, its layout and its sign-off lives in the project's architecture document.
 
 | Port | Function |
 |---|---|
@@ -50,7 +50,7 @@ The set-up needs `python3` to be Python 3.11 or 3.12. hdl21 7.0.0 and sky130-hdl
 
 `make characterise` writes the lvref pair study to doc/lvref_study.md and its plot to doc/lvref_tc_lratio.png. It does not touch params/lvref.toml. The study prints the sizes it chose, and we copy them into the parameter file by hand. tests/test_conformance.py fails while M1 and M2 in params/lvref.toml differ from the sizes in the committed study report, and while a deck under benches/lvref differs from the ramp, load, band, sweep, EN level or read time that its rows state. `.venv/bin/python -m characterise.conformance` prints the same findings. `make comparison` prints the conventional against low-voltage table at tt, and `make test` runs it on every CI run without gating on it.
 
-The buffered gate exists at schematic level beside the signed-off cell. generators/lvref_buffered.py writes build/netlist/lvref_buffered.spice from params/lvref_buffered.toml, and `make startup-study` runs the project's benches and its own test tops on it and writes doc/lvref_startup.md. It exits with an error while any budget of the plan is missed. Its run at commit 2ba5dca met all 162, including the skewed corners sf and fs at 1.0 V, and the design note "lvref with the buffered gate" explains the sizes. The study is not part of `make test`, and its tests in tests/test_startup_study.py run one operating point and one return ratio of the top on every CI run.
+The signed-off lvref is the buffered gate. generators/lvref_buffered.py writes its netlist from params/lvref_buffered.toml, as build/netlist/lvref.spice for the sign-off and as build/netlist/lvref_buffered.spice for the start-up study, and generators/lvref_layout.py lays it out from the four cells in generators/lvref_cells/. `make startup-study` runs the project's benches and its own test tops on the schematic and writes doc/lvref_startup.md. It exits with an error while any budget of the plan is missed, and its run at commit ddb73ab met all 162, including the skewed corners sf and fs at 1.0 V. tests/test_conformance.py also fails while params/lvref_buffered.toml differs from the sizes that the committed report ran. The design note "lvref with the buffered gate" explains the sizes and gives the figures after extraction. The study is not part of `make test`, and its tests in tests/test_startup_study.py run one operating point and one return ratio of the top on every CI run.
 
 The user page "skylayout primitives" under doc/ shows how to draw a pair, a mirror, a resistor array, a capacitor array and a ring, and describes the layout check, the test instances and their figures.
 

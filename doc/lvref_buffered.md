@@ -2,13 +2,13 @@
 
 ## The design
 
-The buffered gate keeps the two-transistor core of lvref and moves M2's gate from the core node X to VREF. An always-on folded-cascode buffer drives VREF from X, so the 2 pF load and M2's gate sit on a node that the buffer drives, and X carries only junctions, the buffer's input and a capacitor of its own. A Vgs/R bias feeds the buffer, and a power-down cell turns everything off with EN low. This is the plan's scheme (architecture, The buffered gate). It exists at schematic level only. The signed-off lvref cell and its layout are unchanged, and the layout of the buffered gate is the next issue's work.
+The buffered gate keeps the two-transistor core of lvref and moves M2's gate from the core node X to VREF. An always-on folded-cascode buffer drives VREF from X, so the 2 pF load and M2's gate sit on a node that the buffer drives, and X carries only junctions, the buffer's input and a capacitor of its own. A Vgs/R bias feeds the buffer, and a power-down cell turns everything off with EN low. This is the plan's scheme (architecture, The buffered gate), and it is the signed-off lvref cell. generators/lvref_buffered.py writes its netlist, as lvref for the sign-off and as lvref_buffered for the start-up study, and generators/lvref_layout.py lays it out from four cells drawn with the library's primitives.
 
 generators/lvref_buffered.py writes five cells from params/lvref_buffered.toml, all of kit devices.
 
 | Cell | Contents |
 |---|---|
-| lvref_core | M1 as six native nfet_03v3_nvt units of 1.2/0.5 um in series, gate on VSS. M2 as four nfet_01v8_lvt units of 17.85/4.0 um, each two fingers with one shared drain, gate on VREF. A cap_mim_m3_1 of 9 x 9 um (about 167 fF) from X to VSS. |
+| lvref_core | M1 as six native nfet_03v3_nvt units of 1.2/0.5 um in series, gate on VSS. M2 as four nfet_01v8_lvt units of 17.85/4.0 um, each two fingers with one shared drain, gate on VREF. A cap_mim_m3_1 of 8.5 x 8.5 um (about 150 fF) from X to VSS. |
 | lvref_buffer | native input pair of two 16/0.9 units a side, tail nfet_01v8 1.4/2, pfet_01v8_lvt sources 16/4 and cascodes 4/1, nfet_01v8 mirror 4/8 with a native cascode on its diode side, clamps on the tail and the mirror gate |
 | lvref_bias | an nfet_01v8_lvt sense device whose Vgs sits across one res_xhigh_po_0p35 of 950 um (about 7.0 Mohm), a native follower, pfet_01v8_lvt mirrors, the tail and cascode bias lines, the kick (pfet_01v8_lvt 1/1) and its capacitor, clamps on every bias line |
 | lvref_powerdown | the enable inverter, the core's header of one pfet_01v8 unit of 5/0.5, a header of sixteen such units for the buffer and bias rail VDDA, pull-downs on VDDA, VREF and X |
@@ -24,18 +24,18 @@ The buffer then slews VREF up behind X. At DC the core's current balance is the 
 
 ## Budgets as met
 
-Every figure in this section and the next comes from `make startup-study` at commit 2ba5dca, whose generated report "lvref start-up study" beside this note holds every case. All 162 of its budgets are met.
+Every figure in this section and the next comes from `make startup-study` at commit ddb73ab, whose generated report "lvref start-up study" beside this note holds every case. All 162 of its budgets are met.
 
 | Budget | Target | Figure | Met |
 |---|---|---|---|
-| start-up, VDD and EN steps, EN pulse and VDD dip, in all fourteen cases | at most 80 us | slowest 71.4 us, after a VDD step at fs, -40 C, 1.0 V, R and C high | yes |
-| slowest of 40 mismatch samples, ss, -40 C, 1.2 V | at most 80 us | 72.2 us (VDD step), 73.4 us (EN step) | yes |
+| start-up, VDD and EN steps, EN pulse and VDD dip, in all fourteen cases | at most 80 us | slowest 64.1 us, after an EN pulse at ss, -40 C, 1.0 V, R and C high | yes |
+| slowest of 40 mismatch samples, ss, -40 C, 1.2 V | at most 80 us | 76.6 us (VDD step), 76.8 us (EN step) | yes |
 | supply current at sf, ff and fs, 85 C, 1.8 V, R low | at most 450 nA | 415 nA at sf, and 438 nA with the resistor's coefficient applied by hand | yes |
-| phase margin wherever the return ratio crosses one, in twelve cases | at least 60 degrees | least 132.5 degrees, at sf, -40 C, 1.0 V, R and C low | yes |
+| phase margin wherever the return ratio crosses one, in twelve cases | at least 60 degrees | least 133 degrees, at sf, -40 C, 1.0 V, R and C low | yes |
 | sigma/mean of VREF, 40 samples, ss, -40 C | at most 1.6% | 1.51% | yes |
 | buffer input drain-source voltage, every case at 1.0 V | at least 4 UT | least 9.7 UT, at sf, 85 C | yes |
 | VREF at 1.0 V against its value at 1.8 V, every case at 1.0 V | within 5% | at most 0.35% | yes |
-| EN-low rows at every case at 1.0 V and at every process at 85 C, 1.8 V | 10 mV and 10 nA | at most 0.011 mV and 0.036 nA | yes |
+| EN-low rows at every case at 1.0 V and at every process at 85 C, 1.8 V | 10 mV and 10 nA | at most 0.0088 mV and 0.036 nA | yes |
 | header units over the units the worst case needs | at least 1 | 2.17 for the core's header, 1.27 for VDDA's | yes |
 
 The fourteen start-up cases are tt, ss_cold and ff_hot at their locked supplies, ss at -40 C with R and C low at 1.2 V and with R and C high and low at 1.0 V, and sf and fs at -40 C and 85 C at 1.0 V, each with R and C high and low. The VDD dip case times a recovery, not a start. With VDD at 0 V the inverter cannot drive the pull-down, so VREF stays on its 2 pF near its value. A review helper's runs at an earlier commit with dips of 50 us, 500 us and 5 ms at ss, -40 C, 1.0 V and at tt recovered to within 0.2% 100 us after VDD returned.
@@ -50,7 +50,7 @@ The fourteen start-up cases are tt, ss_cold and ff_hot at their locked supplies,
 | vmin_band, within 5% from there up | 0.707 V | 0.785 V | 0.704 V | our row, 1.0 V |
 | supply current with EN low, greatest of -40, 27 and 85 C | 0.032 nA | 0.028 nA | 0.034 nA | stretch leakage row, 1 nA |
 | supply current with EN low, settled after the block was on | 0.0026 nA | 0.00003 nA | 0.034 nA | our disable row, 10 nA |
-| VREF 10 us after EN falls | 0.0019 mV | 0.0003 mV | 0.0004 mV | our disable row, 10 mV |
+| VREF 10 us after EN falls | 0.0019 mV | 0.0003 mV | 0.0003 mV | our disable row, 10 mV |
 
 ## The bias law
 
@@ -98,10 +98,10 @@ The schematic at commit 2095f26 met every budget at tt, ss and ff and then faile
 |---|---|---|---|
 | core's header | pfet_01v8 1/4 | one unit of 5/0.5 | passes the core's 237 nA at sf, 85 C, 1.0 V with less than 10 mV of drop |
 | VDDA's header | pfet_01v8 10/0.5 | sixteen units of 5/0.5 | passes the buffer's and bias's 204 nA at sf, -40 C, 1.0 V with less than 10 mV of drop |
-| capacitor on X | 10.25 x 10.25 um | 9 x 9 um | less C_X speeds the core node's last creep at fs, -40 C, where the core carries 77 pA |
+| capacitor on X | 10.25 x 10.25 um | 8.5 x 8.5 um | less C_X speeds the core node's last creep at fs, -40 C, where the core carries 77 pA |
 | bias resistor | 800 um | 950 um | less bias current brings the supply at sf, 85 C, 1.8 V under 450 nA |
 | buffer tail | 1.8/2 | 1.4/2 | keeps the tail below the sources' current under mismatch, so the output always has current to slew with |
-| kick | pfet_01v8_lvt 0.42/4 | 1/1 | with C_X of 9 um it took the slowest of the 40 samples from 76.7 us to 73.4 us |
+| kick | pfet_01v8_lvt 0.42/4 | 1/1 | with C_X of 9 um it took the slowest of the 40 samples at schematic level from 76.7 us to 73.4 us |
 
 ### Headers
 
@@ -119,7 +119,43 @@ With the headers mended, fs at -40 C and 1.0 V still took 97 us, and the supply 
 2. C_X of 8.5 um. The slowest case fell to 56 us and every margin stayed above 120 degrees, but the supply was unchanged. Buffer sources of 12/4 in place of 16/4 took the supply to 441 nA but fs, -40 C to 205 us, because the output then had too little current to slew with. 900 um of resistor gave 447 nA and 63 us, too close to the budget.
 3. 950 um of resistor gave 437 nA. C_X of 9.5 um then met every nominal case within 52 us and the 40 samples within 63 us. Drawing the headers as units added devices to the netlist, which changed what each seed draws, and the next 40 samples held one start-up of 350 us. In that sample the fold node sat on the tail and VREF slewed at about 3 mV/us. We read this as the tail current exceeding that side's source current, with the other input device taking the rest of the tail current from the output. A tail of 1.4/2 holds the tail at 0.7 of the sources' current. It slowed the nominal start-up at fs, -40 C to 86 us, and larger tail devices of 7.2/8 over 2/8 for better matching slowed the bias lines instead (124 us in a sample). A kick of 1/1 with C_X of 9 um gave the present figures, 71.4 us for the slowest nominal case and 73.4 us for the slowest sample, against 67.6 us and 76.7 us with the old kick.
 
-The settling time in the 1% band moves by tens of microseconds between neighbouring sizes of C_X, because the first overshoot of X may or may not end inside the band. C_X of 8.5 um gave a slowest nominal case of 64 us and a slowest sample of 77 us, and 9.5 um gave 88 us at fs, -40 C. We chose 9 um for the larger of the two smallest margins, 6.6 us on the samples. The extracted layout will move these figures, and the layout issue must run the same cases.
+The settling time in the 1% band moves by tens of microseconds between neighbouring sizes of C_X, because the first overshoot of X may or may not end inside the band. C_X of 8.5 um gave a slowest nominal case of 64 us and a slowest sample of 77 us, and 9.5 um gave 88 us at fs, -40 C. We chose 9 um for the larger of the two smallest margins, 6.6 us on the samples. After extraction we took it to 8.5 um (see Figures after extraction), and the study's figures above are those of 8.5 um.
+
+## Layout
+
+generators/lvref_layout.py draws the four cells, each in a Magic cell of the schematic's name, and places them in two rows around one routing channel. The buffer and the bias sit above the channel, the power-down cell and the core below it. Every signal port of a cell leaves on the cell's edge that faces the channel as a metal3 stub, and each net has one metal2 track across the channel. The placement moves the right-hand cells sideways until no two stubs come closer than 1.5 um. A substrate ring surrounds the block and is tied to each cell's outer ring on metal1. VDD, EN and VREF leave at the block's left edge on metal2 and VSS on the ring. The block is 150.1 x 154.9 um.
+
+| Cell | Drawn with | Size |
+|---|---|---|
+| lvref_core | M1 and M2 as one place_rows array of two rows, three M1 units between two M2 units in each, with end dummies and dummy rows, and CX from the single-capacitor primitive | 87.4 x 48.4 um |
+| lvref_buffer | the input pair, the sources, the cascodes and the mirror as four place_rows arrays, each in its own ring, and the tail, the clamps and the native cascode as singles | 67.2 x 92.6 um |
+| lvref_bias | the p devices in one n-well ring, the n devices as singles, the resistor as a serpentine of 38 bars of 25 um and CKICK from the single-capacitor primitive | 71.2 x 72.3 um |
+| lvref_powerdown | the inverter, the core's header and sixteen VDDA header units as singles in one n-well ring, and the three pull-downs | 24.7 x 22.6 um |
+
+## Figures after extraction
+
+These come from `make signoff` on the views of commit ddb73ab, with the LEF rebuilt, on the extracted layout with its wiring capacitance. The sign-off ran every binding row at the three locked corners and at seven corners of our own (ss at -40 C, 1.2 V, R and C low, ss at -40 C, 1.0 V, sf and fs at -40 C and 85 C at 1.0 V, and sf at 85 C, 1.8 V, R and C low), and its last line was SIGNOFF PASS lvref.
+
+| Row | tt | ss_cold | ff_hot | Worst of all ten corners | Limit |
+|---|---|---|---|---|---|
+| VREF | 0.2198 V | 0.2079 V | 0.2304 V | 0.2026 V at fs, -40 C, 1.0 V | at least 0.1 V |
+| supply current, greatest of -40, 27 and 85 C | 221 nA | 176 nA | 360 nA | 416 nA at sf, 85 C, 1.8 V, R low | at most 500 nA |
+| box TC | 29.0 ppm/C | 27.7 ppm/C | 33.3 ppm/C | 69.3 ppm/C at sf, 1.0 V | at most 150 ppm/C |
+| line regulation | 0.54 mV/V | 0.32 mV/V | 0.88 mV/V | 0.88 mV/V at ff_hot | at most 15 mV/V |
+| minimum VDD, first crossing | 0.533 V | 0.534 V | 0.477 V | 0.850 V at sf, -40 C, 1.0 V | at most 1.0 V |
+| vmin_band | 0.707 V | 0.785 V | 0.703 V | 0.850 V at sf, -40 C, 1.0 V | our row, 1.0 V |
+| start-up after a VDD step | 22.3 us | 56.7 us | 14.7 us | 80.1 us at fs, -40 C, 1.0 V | at most 100 us |
+| start-up after an EN step | 15.8 us | 56.9 us | 11.7 us | 81.8 us at fs, -40 C, 1.0 V | at most 100 us |
+| restart after a 5 us EN-low pulse | 20.4 us | 56.8 us | 15.0 us | 83.2 us at fs, -40 C, 1.0 V | our row, 100 us |
+| slowest of 40 mismatch samples, VDD and EN steps | | 72.7 us, 72.8 us | | | our rows, 100 us |
+| VREF 10 us after EN falls | 0.0003 mV | 0.0004 mV | 0.0014 mV | 0.0093 mV at sf, -40 C, 1.0 V | our row, 10 mV |
+| supply current with EN low, settled | 0.0026 nA | 0.00003 nA | 0.035 nA | 0.036 nA at sf, 85 C, 1.8 V | our row, 10 nA |
+
+Sigma/mean of VREF over 40 samples at tt is 1.17%, against 2%. The schematic study's figures at the locked corners agree with these within 0.1 mV for VREF and within 0.5 ppm/C for TC. Start-up is slower after extraction, most at fs, -40 C, where the schematic took 50 us or less after a VDD step with C_X of 8.5 um. The wiring of X across the channel adds capacitance to the core node, whose last creep into the band sets that case. With C_X of 9 um, the value before extraction, the same sign-off run gave 97.6 us, 98.7 us and 99.7 us there, so we took C_X down to 8.5 um, which the schematic study also meets with its slowest case at 64.1 us.
+
+The VREF pull-down turned out to be redundant. With it cut from VREF, VREF still fell below 10 mV within 10 us of EN falling at all three locked corners, because the clamped tail lets the buffer's input pair and its cascode drain VREF. The planted fault pulldown_removed therefore cuts both the pull-down and the tail clamp, and the disable row then reads 57 mV to 185 mV.
+
+The supply bench sweeps VDD in 2 mV steps. With 1 mV steps at sf, 85 C, 1.0 V, R and C high, ngspice returned three points near 1.765 V with VREF at 1.18 V and PBIAS at -0.79 V, which is no physical state, and vmin_band then read 1.768 V. A 10 ms supply ramp on the same extracted netlist peaked at 0.295 V near 0.57 V and settled by 0.8 V, and the 2 mV sweep gives 0.788 V.
 
 ## Second methods
 
@@ -145,4 +181,4 @@ The hand bias current is V(SENSE) over the resistor's length times the sheet res
 
 ## Open items
 
-Nothing of the buffered gate is laid out or extracted yet. The start-up rows and missing:startup_mismatch stay in signoff/pending until the layout issue meets them after extraction. The resistor is one 950 um segment in the schematic. With eight segments in series the supply sweep at ss_cold stopped with overflow errors in the resistor's voltage coefficient at the floating inner nodes, so a serpentine in layout will need its inner nodes checked in the same sweep.
+The corner crossings and the comparison of matched units' contacts stay open in signoff/pending for the next issue. The start-up margin at fs, -40 C, 1.0 V is the smallest of the block, 17 us after extraction.

@@ -2,6 +2,8 @@
 
 ## The design
 
+This note covers the bare core, which was the signed-off form of lvref until the buffered gate was laid out. The signed-off cell is now the buffered gate, and the design note "lvref with the buffered gate" holds its sizes, layout and figures after extraction. The bare core's sizes in params/lvref.toml still drive the pair study (`make characterise`) and the comparison of the two forms, which are what this note reports.
+
 lvref is the low-voltage form of the two-transistor work-function reference (Low Voltage Operation CMOS Voltage Reference Circuit, section 2-3). M1 is a stack of native nfet_03v3_nvt units with its gate on VSS and its source on VREF, so its gate-source voltage is -VREF and the body effect raises its threshold. M2 is a diode from VREF to VSS. The same drain current flows through both devices, and VREF settles where that holds. An inverter makes the active-low enable, a pfet header cuts the core from VDD and an nfet pull-down holds VREF at VSS while EN is low.
 
 | Port | Function |
@@ -19,15 +21,15 @@ lvref is the low-voltage form of the two-transistor work-function reference (Low
 | pull-down | nfet_01v8 | 1 | 1.0/0.5 | holds VREF at VSS while EN is low |
 | inverter | pfet_01v8 and nfet_01v8 | 1 each | 1.0/0.5 | active-low enable |
 
-The L ratio L1/L2 is 3.6/6.21 = 0.58. The sizes live in params/lvref.toml, which both generators read.
+The L ratio L1/L2 is 3.6/6.21 = 0.58. The sizes live in params/lvref.toml.
 
-## Layout
+## Layout of the bare core
 
-The core is one array drawn by `skylayout.pair.place_rows`. It has two rows that read M2, M2, M1, M1, M2, M2 from left to right, so that each row holds half of M1 with a quarter of M2 on either side and both centroids fall on the array's centre. Each row ends in a dummy, and a dummy row lies below and above. One substrate ring surrounds the array, and a tap strip in the band between the two rows keeps every diffusion within the kit's 15 um latch-up distance of a tap. The M1 stack runs left to right in the lower row and back in the upper row. The header, pull-down and inverter sit right of the core ring, and a second substrate ring surrounds the whole block. The layout check of `make check-layout` passes on the built GDS.
+The core was one array drawn by `skylayout.pair.place_rows`. It has two rows that read M2, M2, M1, M1, M2, M2 from left to right, so that each row holds half of M1 with a quarter of M2 on either side and both centroids fall on the array's centre. Each row ends in a dummy, and a dummy row lies below and above. One substrate ring surrounds the array, and a tap strip in the band between the two rows keeps every diffusion within the kit's 15 um latch-up distance of a tap. The M1 stack runs left to right in the lower row and back in the upper row. The header, pull-down and inverter sit right of the core ring, and a second substrate ring surrounds the whole block. The layout check of `make check-layout` passes on the built GDS.
 
-## Figures after extraction
+## Figures of the bare core after extraction
 
-These come from `signoff run signoff/lvref.toml` on the extracted layout whose core `skylayout.pair` draws, run on the change that introduced it. The earlier layout gave the same figures to the digits shown in its run on a clean checkout of commit c8bcdb5, except 39.9 ppm/C for the TC and 16.3 ms for the start-up at ss_cold. The schematic figures of the pair study (`make characterise` at commit 6f60329) agree with them to the fourth digit for VREF and to 0.1 ppm/C for TC.
+These came from `signoff run signoff/lvref.toml` on the extracted bare core whose core `skylayout.pair` drew, run on the change that introduced it. The earlier layout gave the same figures to the digits shown in its run on a clean checkout of commit c8bcdb5, except 39.9 ppm/C for the TC and 16.3 ms for the start-up at ss_cold. The schematic figures of the pair study (`make characterise` at commit 6f60329) agree with them to the fourth digit for VREF and to 0.1 ppm/C for TC.
 
 | Figure | tt, 1.8 V, 27 C | ss_cold, 1.2 V, -40 C | ff_hot, 1.8 V, 85 C | Limit |
 |---|---|---|---|---|
@@ -45,7 +47,7 @@ Two rows of our own came later, with figures from `signoff run signoff/lvref.tom
 | vmin_band | 0.749 V | 0.703 V | 0.799 V | at most 1.0 V |
 | VREF with EN low, 2 pF | 5.1e-7 mV | 6.6e-9 mV | 1.7e-6 mV | at most 10 mV |
 
-Sigma/mean of VREF over 40 samples at tt is 1.45% on the extracted netlist, against a limit of 2%. The area is 3321 um2, against 1697 um2 for the earlier layout without dummy rows. Most of the difference is the two dummy rows of large M2 units. Start-up is the one binding row that the block misses. It stays open in signoff/pending until the buffered gate is built.
+Sigma/mean of VREF over 40 samples at tt is 1.45% on the extracted netlist, against a limit of 2%. The area is 3321 um2, against 1697 um2 for the earlier layout without dummy rows. Most of the difference is the two dummy rows of large M2 units. Start-up was the one binding row that the bare core missed, and the buffered gate meets it.
 
 ## Choosing the pair
 

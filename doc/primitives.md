@@ -12,7 +12,7 @@ skylayout draws every transistor, resistor and capacitor through the kit's own g
 | `skylayout.resistor` | two matched halves of res_xhigh_po units, interleaved along the row, joined in series or parallel, with a dummy at each row end |
 | `skylayout.capacitor` | two matched halves of cap_mim_m3_1 units in common centroid, with a ring of dummy units around them |
 
-lvref is the first block built on them. Its core rows come from `skylayout.pair.place_rows`, the same row builder that the pair uses, because its M1 stack and M2 diodes are not a source-coupled pair.
+lvref is the first block built on them. Its four cells, the core, the buffer, the bias and the power-down, are drawn from these primitives by the modules in generators/lvref_cells/, and `.venv/bin/python generators/lvref_cell_layout.py params/lvref_buffered.toml CELL OUT.gds` draws one of them alone.
 
 The library installs as a package. `.ci/run` does this in `.venv` with
 
@@ -37,6 +37,8 @@ script.add("writeall force")
 script.write(gds_path=Path("my_pair.gds").resolve())
 magic.run(script, Path("layout").resolve(), "my_pair")
 ```
+
+`magic.run` deletes every .mag file in its folder before Magic starts, because Magic's `load` reads a cell it finds on disk and the script would only paint onto it, so shapes that a change removed would stay.
 
 | Argument | Meaning |
 |---|---|
@@ -116,6 +118,12 @@ This draws two halves of four cap_mim_m3_1 units of 5 by 5 um each, in rows ABBA
 | PA, PB | metal4 trunk | top plates of half A and half B |
 | NA, NB | metal4 trunk | bottom plates of half A and half B |
 | SUB | metal1, on the ring | the ring and the dummies |
+
+## Single resistors, single capacitors and two-finger units
+
+A block often needs one long resistor or one capacitor rather than a matched pair. `skylayout.resistor.serpentine(script, name, device, l, segments, rows=1)` draws one resistor of `segments` xhigh_po bars of l um each, joined in series from P to N with rows running left to right and back, a dummy bar at each row end and its own substrate ring. The bias resistor of lvref, 950 um, is 38 bars of 25 um in two rows. `skylayout.capacitor.capacitor(script, name, w, l)` draws one cap_mim_m3_1 inside a ring of eight dummies of its size and a substrate ring, with P on the top plate and N on the bottom plate. Both draw their port labels only when `label=True`, so that a cell that places them names its own nets.
+
+A `Unit` may have two fingers, `Unit("nfet_01v8_lvt", 17.85, 4.0, fingers=2)`, where w is the device's whole width. The kit draws the two fingers around one shared middle strip, which the library treats as the drain, and `place` joins the two gates on metal1. lvref's M2 units are drawn this way.
 
 ## Drawing a ring
 
