@@ -11,7 +11,7 @@ PRIMITIVE_LAYOUT_SOURCES := $(wildcard skylayout/*.py) generators/primitives_lay
 PRIMITIVE_NETLIST_SOURCES := skylayout/params.py generators/lvref_netlist.py generators/primitives_netlist.py params/primitives.toml
 LAYOUTS := build/gds/lvref.gds $(PRIMITIVES:%=build/gds/%.gds)
 
-.PHONY: all views check-layout characterise comparison startup-study signoff test pending clean
+.PHONY: all views check-layout characterise comparison startup-study crossings signoff test pending clean
 
 all: signoff
 
@@ -47,6 +47,10 @@ characterise:
 # start-up, return ratio, bias and mismatch of the buffered gate, written to doc/
 startup-study:
 	$(PYTHON) characterise/startup.py
+
+# op bench at the 40 corner crossings of the extracted lvref, start-up where near a limit, written to doc/
+crossings: views
+	$(PYTHON) characterise/crossings.py
 
 comparison:
 	$(PYTHON) characterise/study.py comparison --output build/comparison.md

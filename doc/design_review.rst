@@ -237,7 +237,7 @@ These reviews ran the schematic buffered gate at cases its own study does not co
      - Five faults of the draw passed every check that judges the circuit. These were three bench edits, M2 with 6 units in place of 8 (TC 124 ppm/C) and one missing M2 drain via.
      - serious
      - characterise/conformance.py holds every deck under benches/lvref to the words of its rows, and the parameter file to the sizes that the committed pair study chose. Each survivor except the via is a planted patch that the test applies to a copy. The off bench also prints VREF with EN low under our row off_vref, at most 10 mV. With that bench's EN tied high, ``signoff sim signoff/lvref.toml off`` read 140.8 mV to 152.9 mV over the three corners.
-     - tests/test_conformance.py with the planted patches bench_temperature_cut, bench_disable_unloaded, bench_off_enabled and m2_six_units. The missing via stays open as missing:unit_contacts.
+     - tests/test_conformance.py with the planted patches bench_temperature_cut, bench_disable_unloaded, bench_off_enabled and m2_six_units, and the layout check's comparison of unit contacts with the planted patch unit_lvref_m2_drain.
    * - L1
      - Headers of 50/0.5 and 55/0.5 did not mend fs at -40 C, 1.0 V, where start-up still took 91.1 us.
      - serious
@@ -290,4 +290,26 @@ The record of this draw names five of its ten faults, the five that passed every
      - tests/test_conformance.py with the planted patch m2_six_units, which holds the parameter file to the pair study's choice.
    * - One M2 drain via missing
      - Only the comparison of the committed LEF. The drain still reaches VREF through the metal1 bar.
-     - Nothing yet. It stays open as missing:unit_contacts, for the layout check's comparison of matched units.
+     - The layout check, which compares the cuts of the units of every matched array, with the planted patch unit_lvref_m2_drain in tests/test_unit_contacts.py.
+
+Corner crossings
+----------------
+
+``make crossings`` runs the op bench on the extracted lvref at every process corner of the kit, at -40 C and 85 C, at 1.0 V and 1.8 V, with R and C high and low, 40 cases, and both start-up benches wherever VREF, the supply current or the buffer's input headroom lies within 20% of its limit. It runs once and outside CI, and its generated report "lvref corner crossings" names its run. No case missed a limit. The rows below are what the crossings found closest to a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Case
+     - Finding
+     - Covered by
+   * - sf, 85 C, 1.8 V, R and C low
+     - The supply current is the highest of the 40 cases and lies within 20% of 500 nA, so both start-up benches ran there and settled well inside 100 us.
+     - The iq row at our corner sf_hot_low of signoff/lvref.toml, and the start-up study's supply-current budget at sf, ff and fs, 85 C, 1.8 V.
+   * - fs, -40 C, 1.0 V
+     - VREF is the lowest of the 40 cases, about twice its 0.1 V limit.
+     - The vref row at our corner fs_cold_1v0.
+   * - sf, 85 C, 1.0 V
+     - The buffer's input devices keep the least drain-source voltage, about 10 UT against the 4 UT that the design note budgets.
+     - The start-up study's headroom budget at every case at 1.0 V.

@@ -1,4 +1,4 @@
-"""Guard ring and dummy check of a built GDS."""
+"""Guard ring, dummy and unit contact check of a built GDS."""
 
 import re
 import sys
@@ -13,12 +13,13 @@ TAP = (65, 44)
 POLY = (66, 20)
 POLY_RESISTOR = (66, 13)
 MIM = (89, 44)
+CUTS = {"licon": (66, 44), "mcon": (67, 44), "via1": (68, 44), "via2": (69, 44), "via3": (70, 44), "via4": (71, 44)}
 NAME_PROPERTY = 61
 UNIT_NAME = re.compile(r"^(?P<array>\w+?)__(?P<role>[a-z]+)(?P<index>\d+)$")
 TOLERANCE = 0.01
 GDS_HEADER = b"\x00\x06\x00\x02"
 
-Unit = namedtuple("Unit", "name role box")
+Unit = namedtuple("Unit", "name role box cell")
 Report = namedtuple("Report", "cell devices arrays findings")
 
 
@@ -85,7 +86,8 @@ def arrays(top):
                 raise LayoutCheckError(f"unit {name} in {walk.cell().name} is an arrayed instance")
             key = (walk.cell().name, match["array"], walk.trans())
             box = instance.bbox().transformed(walk.trans())
-            found.setdefault(key, []).append(Unit(str(name), match["role"], box))
+            cell = walk.layout().cell(instance.cell_index).name
+            found.setdefault(key, []).append(Unit(str(name), match["role"], box, cell))
         walk.next()
     return found
 
@@ -205,6 +207,66 @@ def array_dummies(label, units, dbu, device_kind="transistor"):
     return findings + end_dummies(label, grouped)
 
 
+def cut_counts(layout, top, box):
+    """Flat cut shapes of every level whose centre lies inside the box, by cut layer."""
+    counts = {}
+    for name, layer in CUTS.items():
+        counts[name] = 0
+        index = layout.find_layer(*layer)
+        if index is None:
+            continue
+        shapes = top.begin_shapes_rec_touching(index, box)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if not shape.is_text() and box.contains(shape.bbox().transformed(shapes.trans()).center()):
+                counts[name] += 1
+            shapes.next()
+    return counts
+
+
+def in_order(name):
+    match = UNIT_NAME.match(name)
+    return match["role"], int(match["index"])
+
+
+def unit_contacts(label, active, layout, top):
+    """Cut counts of the active units of each child cell, which must agree."""
+    groups = {}
+    for unit in sorted(active, key=lambda unit: in_order(unit.name)):
+        groups.setdefault(unit.cell, []).append((unit.name, cut_counts(layout, top, unit.box)))
+
+    findings = []
+    for cell, members in groups.items():
+        for layer in CUTS:
+            counts = {name: found[layer] for name, found in members}
+            tally = Counter(counts.values())
+            if len(tally) == 1:
+                continue
+            ranked = tally.most_common()
+
+            # no most common count
+            if ranked[0][1] == ranked[1][1]:
+                each = [f"{name} has {counts[name]}" for name, _ in members]
+                first = f"{each[0]} {layer}" if len(members) == 2 else each[0]
+                listed = ", ".join([first] + each[1:-1]) + f" and {each[-1]}"
+                if len(members) == 2:
+                    findings.append(f"unit contacts differ: {label}: {listed}, the only two units of {cell}")
+                else:
+                    findings.append(
+                        f"unit contacts differ: {label}: the {len(members)} units of {cell} share no most common count of "
+                        f"{layer}, {listed}"
+                    )
+                continue
+
+            # units off the most common count
+            common = ranked[0][0]
+            others = f"the other {len(members) - 1} units" if len(ranked) == 2 and ranked[1][1] == 1 else "most units"
+            for name, _ in members:
+                if counts[name] != common:
+                    findings.append(f"unit contacts differ: {label}: {name} has {counts[name]} {layer}, {others} of {cell} have {common}")
+    return findings
+
+
 def check_layout(path):
     layout, top = read(path)
     dbu = layout.dbu
@@ -228,6 +290,7 @@ def check_layout(path):
         active = [unit for unit in units if unit.role != "dummy"]
         if not active:
             raise LayoutCheckError(f"{label} has no active unit")
+        findings += unit_contacts(label, active, layout, top)
         device_kind = kind(active, found)
         if device_kind is None:
             findings.append(f"dummy row missing: {label}: its active units do not each hold one device of one kind")

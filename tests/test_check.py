@@ -251,6 +251,102 @@ def test_mixed_kinds_in_one_array_fail(tmp_path, first, second):
     assert findings(tmp_path, layout) == ["dummy row missing: TOP array pair: its active units do not each hold one device of one kind"]
 
 
+def contacted(vias=None, split=False, via_cell=False):
+    """CLEAN with two via1 on every active unit and two licon in the unit drawing.
+
+    vias gives other via1 counts by unit name, split draws the b units from a cell of their own, and via_cell
+    puts each unit's via1 into an arrayed cell of one via.
+    """
+    vias = vias or {}
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("TOP")
+    unit = device(layout, "unit")
+    cells = {"a": unit, "b": device(layout, "unit_b") if split else unit, "dummy": unit}
+    for cell in [unit, cells["b"]] if split else [unit]:
+        for x in (0.1, 0.7):
+            cell.shapes(layout.layer(66, 44)).insert(db.DBox(x, 0.1, x + 0.17, 0.27))
+    if via_cell:
+        cut = layout.create_cell("via1")
+        cut.shapes(layout.layer(68, 44)).insert(db.DBox(0, 0, 0.15, 0.15))
+
+    for name, x, y in grid(CLEAN):
+        role = check.UNIT_NAME.match(name)["role"]
+        place(top, cells[role], name, x, y)
+        if role == "dummy":
+            continue
+        count = vias.get(name, 2)
+        if via_cell and count:
+            step = db.DVector(0.3, 0)
+            top.insert(db.DCellInstArray(cut.cell_index(), db.DTrans(db.DVector(x + 0.2, y + 0.8)), step, db.DVector(0, 0.3), count, 1))
+            continue
+        for number in range(count):
+            top.shapes(layout.layer(68, 44)).insert(db.DBox(x + 0.2 + 0.3 * number, y + 0.8, x + 0.35 + 0.3 * number, y + 0.95))
+    ring(top, *around(CLEAN))
+    return layout
+
+
+def test_alike_units_pass(tmp_path):
+    assert findings(tmp_path, contacted()) == []
+
+
+def test_vias_in_a_cell_of_their_own_count(tmp_path):
+    assert findings(tmp_path, contacted(via_cell=True)) == []
+    assert findings(tmp_path, contacted({"pair__b1": 1}, via_cell=True)) == [
+        "unit contacts differ: TOP array pair: pair__b1 has 1 via1, the other 3 units of unit have 2"
+    ]
+
+
+@pytest.mark.parametrize("odd", ["pair__a0", "pair__a1", "pair__b0", "pair__b1"])
+@pytest.mark.parametrize("count", [1, 3])
+def test_one_via_more_or_less_fails(tmp_path, odd, count):
+    assert findings(tmp_path, contacted({odd: count})) == [
+        f"unit contacts differ: TOP array pair: {odd} has {count} via1, the other 3 units of unit have 2"
+    ]
+
+
+def test_unit_without_via_fails(tmp_path):
+    assert findings(tmp_path, contacted({"pair__a1": 0})) == [
+        "unit contacts differ: TOP array pair: pair__a1 has 0 via1, the other 3 units of unit have 2"
+    ]
+
+
+def test_dummies_are_not_compared(tmp_path):
+    layout = contacted()
+    top = layout.top_cell()
+    top.shapes(layout.layer(68, 44)).insert(db.DBox(0.2, 0.8, 0.35, 0.95))
+    assert findings(tmp_path, layout) == []
+
+
+def test_groups_of_different_cells_pass(tmp_path):
+    layout = contacted({"pair__b0": 3, "pair__b1": 3}, split=True)
+    assert findings(tmp_path, layout) == []
+
+
+@pytest.mark.parametrize("odd", ["pair__b0", "pair__b1"])
+def test_two_units_that_differ_are_both_named(tmp_path, odd):
+    counts = {"pair__b0": 2, "pair__b1": 2, odd: 1}
+    assert findings(tmp_path, contacted(counts, split=True)) == [
+        f"unit contacts differ: TOP array pair: pair__b0 has {counts['pair__b0']} via1 and pair__b1 has "
+        f"{counts['pair__b1']}, the only two units of unit_b"
+    ]
+
+
+def test_same_cell_split_in_halves_fails(tmp_path):
+    assert findings(tmp_path, contacted({"pair__b0": 3, "pair__b1": 3})) == [
+        "unit contacts differ: TOP array pair: the 4 units of unit share no most common count of via1, "
+        "pair__a0 has 2, pair__a1 has 2, pair__b0 has 3 and pair__b1 has 3"
+    ]
+
+
+def test_two_odd_units_are_each_named(tmp_path):
+    layout = contacted({"pair__a0": 1, "pair__b1": 3})
+    assert findings(tmp_path, layout) == [
+        "unit contacts differ: TOP array pair: pair__a0 has 1 via1, most units of unit have 2",
+        "unit contacts differ: TOP array pair: pair__b1 has 3 via1, most units of unit have 2",
+    ]
+
+
 def no_cell(path):
     db.Layout().write(str(path))
 

@@ -140,6 +140,32 @@ def test_end_dummy_removed_fails(built, name, side, tmp_path):
     assert any(finding.startswith("dummy row missing") and f"{side} end" in finding for finding in found)
 
 
+@pytest.mark.parametrize("name", PRIMITIVES + ("lvref",))
+def test_one_cut_removed_fails(built, name, tmp_path):
+    """The first routing via inside the first active unit by name that holds one, taken out of the cell that holds the array.
+
+    lvref's M1 units hold no routing via of their own, since their strips join on metal1.
+    """
+    layout, top = load(built / f"{name}.gds")
+    for unit, instance in sorted((item for item in units(top) if "__dummy" not in item[0]), key=lambda item: item[0]):
+        box = instance.bbox()
+        found_via = None
+        for layer in ("via1", "via2", "via3", "via4"):
+            shapes = top.shapes(layout.layer(*check.CUTS[layer]))
+            inside = [shape for shape in shapes.each() if box.contains(shape.bbox().center())]
+            if inside:
+                found_via = (shapes, inside[0])
+                break
+        if found_via:
+            found_via[0].erase(found_via[1])
+            break
+    else:
+        pytest.fail(f"{name}: no active unit holds a routing via")
+    found = findings_of(layout, tmp_path / "case.gds")
+    assert len(found) == 1
+    assert found[0].startswith("unit contacts differ") and f" {unit} has " in found[0]
+
+
 def run_check(*paths):
     return subprocess.run([sys.executable, "-m", "skylayout.check", *map(str, paths)], cwd=ROOT, capture_output=True, text=True)
 

@@ -53,6 +53,18 @@ def devices(script):
     return found
 
 
+def cuts(script):
+    """Centre of every via that the script paints, by layer."""
+    found = {}
+    for index, line in enumerate(script.lines):
+        words = line.split()
+        if words[:1] != ["paint"] or not words[1].startswith("via"):
+            continue
+        x0, y0, x1, y1 = (float(value.removesuffix("um")) for value in script.lines[index - 1].split()[1:5])
+        found.setdefault(words[1], []).append(((x0 + x1) / 2, (y0 + y1) / 2))
+    return found
+
+
 def inside(inner, outer):
     tolerance = 1e-6
     return (
@@ -127,6 +139,18 @@ def test_devices_from_the_parts(parts):
     dummies = [name for _, name, _, _ in drawn if "__dummy" in name]
     assert len([name for name in dummies if name.startswith("cx__")]) == 8
     assert len([name for name in dummies if name.startswith("core__")]) == 2 * 7 + 2 * 2
+
+
+@pytest.mark.parametrize("side", ["core__a", "core__b"])
+def test_units_of_a_side_hold_alike_vias(parts, side):
+    script, _ = build(parts)
+    boxes = {name: box for _, name, _, box in devices(script) if name.startswith(side) and "dummy" not in name}
+    held = {
+        name: {layer: sum(box.x0 < x < box.x1 and box.y0 < y < box.y1 for x, y in centres) for layer, centres in cuts(script).items()}
+        for name, box in boxes.items()
+    }
+    assert len(boxes) > 1
+    assert all(counts == next(iter(held.values())) for counts in held.values()), held
 
 
 def test_array_and_capacitor_rings_apart(parts):

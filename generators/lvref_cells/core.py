@@ -5,7 +5,7 @@ from skylayout.capacitor import capacitor
 from skylayout.devices import Unit
 from skylayout.ring import CLEARANCE
 from skylayout.pair import BAND, LayoutError, band_taps, place_rows, surround, tie_dummies
-from skylayout.route import STRAP, VIA1_PAD, Rect, hstrap, paint, port, snap, via1, via2, via3, vstrap
+from skylayout.route import STRAP, VIA1_PAD, VIA2_PAD, Rect, hstrap, paint, port, snap, via1, via2, via3, vstrap
 
 NAME = "lvref_core"
 PORTS = ("TOP", "X", "GATE", "VSS")
@@ -20,6 +20,15 @@ STACK_PAD = 0.6
 TIE_CLEAR = 1.5
 
 PORT_PITCH = 1.5
+
+# Lead each end of the M1 stack out of its unit's box before it changes layer, so that every M1 unit holds
+# the same cuts. The lead passes the kit's gate pad on first metal, which it must clear by met1.2.
+LEAD_CLEAR = 0.15
+LEAD_REACH = 0.4
+METAL2_SPACE = 0.14
+
+# Join the GATE bars just outside the M2 boxes, in the band short of its tap strip.
+LINK_REACH = 0.2
 
 
 def unit(part, role):
@@ -47,9 +56,9 @@ def check(stack, sink):
     if sink.family != "n" or stack.family != "n":
         raise LayoutError(f"{NAME}: M1 and M2 must be n devices to share the substrate ring")
 
-    # Both M2 buses of a row pass above and below the M1 units, clear of their vias.
+    # Both M2 buses of a row pass above and below the M1 units, clear of the stack's leads.
     reach = BUS_SHARE * sink.drawn - STRAP / 2
-    need = stack.height / 2 + VIA1_PAD
+    need = stack.height / 2 + LEAD_REACH + VIA2_PAD / 2 + METAL2_SPACE
     if reach < need:
         raise LayoutError(
             f"{NAME}: M2 fingers of {sink.drawn} um leave no room for buses above and below M1 units "
@@ -63,6 +72,21 @@ def drains(instance):
 
 def sources(instance):
     return [instance.left, instance.right] if instance.unit.fingers == 2 else [instance.left]
+
+
+def lead(script, instance, strip, up):
+    """First metal from a stack strip past its gate pad and out of the unit's box, up to metal3 there."""
+    pad = instance.top if up else instance.bottom
+    if strip.cx < pad.cx:
+        x = pad.x0 - LEAD_CLEAR - VIA1_PAD / 2
+    else:
+        x = pad.x1 + LEAD_CLEAR + VIA1_PAD / 2
+    y = instance.box.y1 + LEAD_REACH if up else instance.box.y0 - LEAD_REACH
+    x, y = snap(x), snap(y)
+    vstrap(script, "metal1", x, snap(strip.cy), y, width=VIA1_PAD)
+    via1(script, x, y)
+    via2(script, x, y)
+    return x, y
 
 
 def wire_array(script, array):
@@ -111,31 +135,31 @@ def wire_array(script, array):
             y = snap(joint.cy)
             paint(script, "metal1", Rect(joint.x0, y - STRAP / 2, other.x1, y + STRAP / 2))
 
-    # Turn the stack on metal3, over both X buses.
-    turn_low, turn_high = low_stack[-1].right, high_stack[0].right
-    for strip in (turn_low, turn_high):
-        via1(script, strip.cx, snap(strip.cy))
-        via2(script, strip.cx, snap(strip.cy))
-    vstrap(script, "metal3", turn_low.cx, snap(turn_low.cy), snap(turn_high.cy))
+    # Lead every stack end toward the band between the rows, away from the gate straps.
+    turn_low = lead(script, low_stack[-1], low_stack[-1].right, up=True)
+    turn_high = lead(script, high_stack[0], high_stack[0].right, up=False)
+    top = lead(script, low_stack[0], low_stack[0].left, up=True)
+    end = high_stack[-1].left
+    x_end, y_end = lead(script, high_stack[-1], end, up=False)
 
-    # stack ends: TOP below, X joined to both X buses
-    top, end = low_stack[0].left, high_stack[-1].left
-    via1(script, top.cx, snap(top.cy))
-    via2(script, top.cx, snap(top.cy))
-    via1(script, end.cx, snap(end.cy))
-    via2(script, end.cx, snap(end.cy))
-    vstrap(script, "metal2", end.cx, levels["top"], snap(end.cy))
+    # turn on metal3 over both X buses, X joined to both
+    vstrap(script, "metal3", turn_low[0], turn_low[1], turn_high[1])
+    vstrap(script, "metal2", x_end, levels["top"], y_end)
 
-    # GATE bars joined over the band tap, at the last M2's outer finger
+    # GATE bars joined over the band tap, at the last M2's outer finger, with both via1 out of the M2 boxes
     last = [member.instance for member in lower if member.side == "b"][-1]
     x_gate = snap(last.pads(last.top_y)[-1].cx)
-    for bar in bars:
-        via1(script, x_gate, snap(bar.cy))
-    vstrap(script, "metal2", x_gate, snap(bars[0].cy), snap(bars[1].cy))
+    above = [member.instance for member in upper if member.side == "b"][-1]
+    ends = (snap(last.box.y1 + LINK_REACH), snap(above.box.y0 - LINK_REACH))
+    for bar, y in zip(bars, ends):
+        vstrap(script, "metal1", x_gate, snap(bar.cy), y, width=VIA1_PAD)
+        via1(script, x_gate, y)
+    vstrap(script, "metal2", x_gate, *ends)
     y_gate = snap((bars[0].cy + bars[1].cy) / 2)
+    via2(script, x_gate, y_gate)
     return {
-        "top": (top.cx, snap(top.cy)),
-        "x": (end.cx, snap(end.cy)),
+        "top": top,
+        "x": (snap(end.cx), y_end),
         "x_bus": (drains([member.instance for member in upper if member.side == "b"][0])[0].cx, levels["bottom"]),
         "gate": (x_gate, y_gate),
     }
@@ -202,15 +226,14 @@ def draw(script, parts):
     strap = vstrap(script, "metal3", x_rise, y_band - STRAP / 2, outline.y1)
     ports["TOP"] = ("metal3", Rect(strap.x0, outline.y1 - STRAP, strap.x1, outline.y1))
 
-    # X straight up from the stack's end
+    # X straight up from the stack's end, on the end strip's centre line over its lead's via2
     x_end, y_end = exits["x"]
-    strap = vstrap(script, "metal3", x_end, y_end, outline.y1)
+    strap = vstrap(script, "metal3", x_end, y_end - STRAP / 2, outline.y1)
     ports["X"] = ("metal3", Rect(strap.x0, outline.y1 - STRAP, strap.x1, outline.y1))
 
     # GATE up from its link between the bars
     x_gate, y_gate = exits["gate"]
-    via2(script, x_gate, y_gate)
-    strap = vstrap(script, "metal3", x_gate, y_gate, outline.y1)
+    strap = vstrap(script, "metal3", x_gate, y_gate - STRAP / 2, outline.y1)
     ports["GATE"] = ("metal3", Rect(strap.x0, outline.y1 - STRAP, strap.x1, outline.y1))
 
     # port pitch along the edge

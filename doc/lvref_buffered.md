@@ -155,7 +155,7 @@ Sigma/mean of VREF over 40 samples at tt is 1.17%, against 2%. The schematic stu
 
 The VREF pull-down turned out to be redundant. With it cut from VREF, VREF still fell below 10 mV within 10 us of EN falling at all three locked corners, because the clamped tail lets the buffer's input pair and its cascode drain VREF. The planted fault pulldown_removed therefore cuts both the pull-down and the tail clamp, and the disable row then reads 57 mV to 185 mV.
 
-The supply bench sweeps VDD in 2 mV steps. With 1 mV steps at sf, 85 C, 1.0 V, R and C high, ngspice returned three points near 1.765 V with VREF at 1.18 V and PBIAS at -0.79 V, which is no physical state, and vmin_band then read 1.768 V. A 10 ms supply ramp on the same extracted netlist peaked at 0.295 V near 0.57 V and settled by 0.8 V, and the 2 mV sweep gives 0.788 V.
+The extracted netlist holds the bias resistor as its 38 bars of 25 um, with the four dummy bars beside them, and the supply sweep ran at all ten corners without an error in ngspice's log. The overflow that eight segments gave in an earlier schematic run did not appear. The supply bench sweeps VDD in 2 mV steps. With 1 mV steps at sf, 85 C, 1.0 V, R and C high, ngspice returned three points near 1.765 V with VREF at 1.18 V and PBIAS at -0.79 V, which is no physical state, and vmin_band then read 1.768 V. A 10 ms supply ramp on the same extracted netlist peaked at 0.295 V near 0.57 V and settled by 0.8 V, and the 2 mV sweep gives 0.788 V.
 
 ## Second methods
 

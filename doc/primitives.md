@@ -159,10 +159,19 @@ Both calls draw one closed ring of 0.57 um tap, 1.0 um clear of the given shapes
 |---|---|
 | guard ring missing | a device lies inside no closed tap ring, or an array has no closed ring around all its units that holds no other device. A ring with a gap is no ring. |
 | dummy row missing | a row does not end in a dummy at both sides, or a transistor or capacitor array has fewer than three rows, its lowest or highest row holds an active unit, is shorter than its neighbour or leaves a unit of its neighbour without a dummy beside it, or the active units of an array do not each hold one device of one kind |
+| unit contacts differ | an active unit of an array holds another number of cuts on one cut layer than the other units drawn from the same kit cell |
 
 The check counts three kinds of device. A transistor is poly over diffusion, a resistor is poly under the poly-resistor marker, and a MiM capacitor is its capm plate. A resistor array needs only the dummy at each row end, as the design asks, while transistor and capacitor arrays also need their dummy rows.
 
-The check finds arrays by the instance names that `place_rows` gives, `NAME__aN`, `NAME__bN` and `NAME__dummyN`, which Magic writes into the GDS. It does not check everything a reader might expect. It knows no other kind of device, so a layout of diodes alone is refused. It compares whole instance boxes, so two gates that touch merge into one. A row of active units is checked only at its ends, not for gaps inside. Any closed ring on the tap layer counts, and the whole-cell rule accepts a separate ring around each device. It does not compare the contacts of matched units, which stays open as missing:unit_contacts.
+The check finds arrays by the instance names that `place_rows` gives, `NAME__aN`, `NAME__bN` and `NAME__dummyN`, which Magic writes into the GDS.
+
+For the contact comparison we group the active units of each array by the kit cell they are instances of, so that M1 and M2 in lvref's core are only compared among themselves. For each unit the check counts the cut shapes on licon, mcon, via1, via2, via3 and via4 whose centre lies inside the unit's instance box, taken flat over every level of the hierarchy. That takes in the kit's own contacts as well as the vias that our routing draws onto the unit. A unit off the most common count of its group is named with its count and the count of the others. Where a group has no most common count, as with two units that differ, the finding names every unit of the group with its count. Dummies are not compared.
+
+lvref_core keeps the vias of the block's own wiring, the ends of the M1 stack and the join of the GATE bars, outside its units' boxes, so that every M1 unit and every M2 unit holds the same cuts.
+
+Each patch tests/faults/unit_*.patch takes one via or contact off one active unit, one patch for lvref's core and one for each test instance below. tests/test_unit_contacts.py applies each to a copy of the project, builds the affected layout and expects one finding that names the patched unit.
+
+The check does not cover everything a reader might expect. It knows no other kind of device, so a layout of diodes alone is refused. It compares whole instance boxes, so two gates that touch merge into one. A row of active units is checked only at its ends, not for gaps inside. Any closed ring on the tap layer counts, and the whole-cell rule accepts a separate ring around each device. The contact comparison counts cuts and does not compare their positions, so a via moved to another terminal of the same unit passes, and so does a missing via that an extra one on the same layer elsewhere in the unit makes up for. Cuts whose centre lies outside the unit's box are not counted, which leaves out the vias on the buses and trunks beside the array, and a unit alone in its group, such as the one active unit of a single MiM capacitor, has nothing to be compared with. A missing cut that all units of a group share is not seen either.
 
 ## Test instances
 
