@@ -3,7 +3,7 @@
 
 ## The run
 
-This report comes from `make crossings` at commit e099863 with uncommitted changes in Makefile, doc/lvref_buffered.md, skylayout/check.py, characterise/crossings.py, doc/lvref_crossings.md, tests/test_crossings.py, with ngspice-45. It judges the signed-off lvref, the buffered gate, on the flat netlist that `signoff extract signoff/lvref.toml lvref` wrote to build/extracted/lvref.spice in the same run. Every figure below is from that run.
+This report comes from `make crossings` at commit e200edb with a clean tree, with ngspice-45. It judges the signed-off lvref, the buffered gate, on the flat netlist that `signoff extract signoff/lvref.toml lvref` wrote to build/extracted/lvref.spice in the same run. Every figure below is from that run.
 
 The op bench ran at every process corner of the kit (tt, ss, ff, sf, fs), at -40 C and 85 C, at 1.0 V and 1.8 V, and with R and C both high and both low, 40 cases in all. Each run used one ngspice thread, seed 1 and gmin=1e-15. Both start-up benches then ran at every case where VREF, the supply current or the headroom lay within 20% of its limit or beyond it.
 
