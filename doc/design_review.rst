@@ -18,12 +18,12 @@ Findings of the design review
    * - F1
      - At ss, -40 C and 1.2 V the bare core charges 2 pF far slower than 100 us, and switched copies of the core cannot close the gap because each copy brings its capacitance with its conductance.
      - serious
-     - No boost is built. The buffered gate of the plan is the assist, and it is now the signed-off lvref. The bare core had settled in 75 ms at ss_cold with the first layout and in 16 ms with the pair study's sizes. In ``make signoff`` on the views of commit ddb73ab the extracted buffered gate settles in 56.7 us at ss_cold, 22.3 us at tt and 14.7 us at ff_hot after a VDD step, and in 83.2 us at most over the seven corners of our own.
+     - No boost is built. The buffered gate of the plan is the assist, and it is now the signed-off lvref. The bare core had settled in 75 ms at ss_cold with the first layout and in 16 ms with the pair study's sizes. In the sign-off of ``.ci/run`` on a clean clone of commit 2610f6c the extracted buffered gate settles in 56.8 us at ss_cold, 22.2 us at tt and 14.7 us at ff_hot after a VDD step, and in 83.4 us at most over the seven corners of our own.
      - The rows startup_vdd and startup_en at every corner of signoff/lvref.toml.
    * - F2
      - Under mismatch the step at hand-over leaves the 1% band, and signoff judges the start-up rows without mismatch.
      - serious
-     - The buffered gate has no hand-over, so no step is left to bound. Both start-up benches run over 40 mismatch samples at ss, -40 C instead. In ``make signoff`` on the views of commit ddb73ab the slowest extracted sample took 72.8 us.
+     - The buffered gate has no hand-over, so no step is left to bound. Both start-up benches run over 40 mismatch samples at ss, -40 C instead. In the sign-off of ``.ci/run`` on a clean clone of commit 2610f6c the slowest extracted sample took 72.8 us.
      - Our rows startup_vdd_mismatch and startup_en_mismatch in signoff/lvref.toml.
    * - F3
      - With the L ratio chosen near 0.5 the far sweep end moves the TC by too little, and the lratio_far_end fault goes uncaught.
@@ -72,11 +72,11 @@ The second review found five cases by reading the plan and the specification. Ea
    * - S1
      - The one-shot window follows R and C, but the core's settling follows the transistors. By the review's figures, at ss and -40 C with R and C low the window is about 40% shorter than at the locked ss_cold corner, and VREF then takes about 285 us.
      - Size the window at ss and -40 C with R and C low, and run both start-up benches there as a required study case of our own beside the locked corners.
-     - The corner ss_cold_low of signoff/lvref.toml, where the extracted block starts in 42.1 us at most.
+     - The corner ss_cold_low of signoff/lvref.toml, where the extracted block starts in 42.2 us at most.
    * - S2
      - A short EN-low pulse or a short VDD dip leaves the timing capacitor charged, so the next start gets almost no window and the bare core charges 2 pF.
      - A switch discharges the timing capacitor quickly whenever EN is low or VDD collapses. Start-up cases after a 5 us EN-low pulse and after a short VDD dip join the start-up study.
-     - Our row restart_en at every corner, 83.2 us at most after extraction, and the study's VDD-dip cases.
+     - Our row restart_en at every corner, 83.4 us at most after extraction, and the study's VDD-dip cases.
    * - S3
      - No bench starts the block at 1.0 V, where it must still work. An OTA that needs 1.1 V passes every row and fails there.
      - The start-up assist must work at 1.0 V. Both start-up benches run at ss, -40 C and 1.0 V as a required study case.
@@ -216,7 +216,7 @@ These reviews ran the schematic buffered gate at cases its own study does not co
    * - K3
      - Start-up took 102.9 us at fs, -40 C, 1.0 V, R and C high, with the core carrying 77 pA into C_X.
      - serious
-     - C_X is 8.5 x 8.5 um in place of 10.25 x 10.25 um, the tail 1.4/2 and the kick 1/1. In the study the case takes 49.5 us, and after extraction 80.1 us after a VDD step and 83.2 us after an EN pulse, the slowest of the block. The design note records the attempts.
+     - C_X is 8.5 x 8.5 um in place of 10.25 x 10.25 um, the tail 1.4/2 and the kick 1/1. In the study the case takes 49.5 us, and after extraction 80.3 us after a VDD step and 83.4 us after an EN pulse, the slowest of the block. The design note records the attempts.
      - As K1, with the 40-sample start-up at ss, -40 C (slowest 76.8 us in the study, 72.8 us after extraction).
    * - K4
      - A 10 ms supply ramp lifted VREF to 0.50 V to 0.52 V near a VDD of 0.9 V at fs, -40 C.

@@ -134,7 +134,7 @@ generators/lvref_layout.py draws the four cells, each in a Magic cell of the sch
 
 ## Figures after extraction
 
-These come from `make signoff` on the views of commit ddb73ab, with the LEF rebuilt, on the extracted layout with its wiring capacitance. The sign-off ran every binding row at the three locked corners and at seven corners of our own (ss at -40 C, 1.2 V, R and C low, ss at -40 C, 1.0 V, sf and fs at -40 C and 85 C at 1.0 V, and sf at 85 C, 1.8 V, R and C low), and its last line was SIGNOFF PASS lvref.
+These come from the sign-off in `.ci/run` on a clean clone of commit 2610f6c, on the extracted layout with its wiring capacitance. The sign-off ran every binding row at the three locked corners and at seven corners of our own (ss at -40 C, 1.2 V, R and C low, ss at -40 C, 1.0 V, sf and fs at -40 C and 85 C at 1.0 V, and sf at 85 C, 1.8 V, R and C low), and its last line was SIGNOFF PASS lvref.
 
 | Row | tt | ss_cold | ff_hot | Worst of all ten corners | Limit |
 |---|---|---|---|---|---|
@@ -144,16 +144,25 @@ These come from `make signoff` on the views of commit ddb73ab, with the LEF rebu
 | line regulation | 0.54 mV/V | 0.32 mV/V | 0.88 mV/V | 0.88 mV/V at ff_hot | at most 15 mV/V |
 | minimum VDD, first crossing | 0.533 V | 0.534 V | 0.477 V | 0.850 V at sf, -40 C, 1.0 V | at most 1.0 V |
 | vmin_band | 0.707 V | 0.785 V | 0.703 V | 0.850 V at sf, -40 C, 1.0 V | our row, 1.0 V |
-| start-up after a VDD step | 22.3 us | 56.7 us | 14.7 us | 80.1 us at fs, -40 C, 1.0 V | at most 100 us |
-| start-up after an EN step | 15.8 us | 56.9 us | 11.7 us | 81.8 us at fs, -40 C, 1.0 V | at most 100 us |
-| restart after a 5 us EN-low pulse | 20.4 us | 56.8 us | 15.0 us | 83.2 us at fs, -40 C, 1.0 V | our row, 100 us |
+| start-up after a VDD step | 22.2 us | 56.8 us | 14.7 us | 80.3 us at fs, -40 C, 1.0 V | at most 100 us |
+| start-up after an EN step | 15.8 us | 56.9 us | 11.7 us | 82.0 us at fs, -40 C, 1.0 V | at most 100 us |
+| restart after a 5 us EN-low pulse | 22.1 us | 56.9 us | 15.0 us | 83.4 us at fs, -40 C, 1.0 V | our row, 100 us |
 | slowest of 40 mismatch samples, VDD and EN steps | | 72.7 us, 72.8 us | | | our rows, 100 us |
-| VREF 10 us after EN falls | 0.0003 mV | 0.0004 mV | 0.0014 mV | 0.0093 mV at sf, -40 C, 1.0 V | our row, 10 mV |
+| VREF 10 us after EN falls | 0.0003 mV | 0.0003 mV | 0.0014 mV | 0.0094 mV at sf, -40 C, 1.0 V | our row, 10 mV |
 | supply current with EN low, settled | 0.0026 nA | 0.00003 nA | 0.035 nA | 0.036 nA at sf, 85 C, 1.8 V | our row, 10 nA |
 
-Sigma/mean of VREF over 40 samples at tt is 1.17%, against 2%. The schematic study's figures at the locked corners agree with these within 0.1 mV for VREF and within 0.5 ppm/C for TC. Start-up is slower after extraction, most at fs, -40 C, where the schematic took 50 us or less after a VDD step with C_X of 8.5 um. The wiring of X across the channel adds capacitance to the core node, whose last creep into the band sets that case. With C_X of 9 um, the value before extraction, the same sign-off run gave 97.6 us, 98.7 us and 99.7 us there, so we took C_X down to 8.5 um, which the schematic study also meets with its slowest case at 64.1 us.
+Sigma/mean of VREF over 40 samples at tt is 1.24%, against 2%. The schematic study's figures at the locked corners agree with these within 0.1 mV for VREF and within 0.5 ppm/C for TC. Start-up is slower after extraction, most at fs, -40 C, where the schematic took 50 us or less after a VDD step with C_X of 8.5 um. The wiring of X across the channel adds capacitance to the core node, whose last creep into the band sets that case. An earlier sign-off run with C_X of 9 um, the value before extraction, gave 97.6 us, 98.7 us and 99.7 us there, so we took C_X down to 8.5 um, which the schematic study also meets with its slowest case at 64.1 us.
 
-The VREF pull-down turned out to be redundant. With it cut from VREF, VREF still fell below 10 mV within 10 us of EN falling at all three locked corners, because the clamped tail lets the buffer's input pair and its cascode drain VREF. The planted fault pulldown_removed therefore cuts both the pull-down and the tail clamp, and the disable row then reads 57 mV to 185 mV.
+The VREF pull-down turned out to be redundant. With it cut from VREF, VREF still fell below 10 mV within 10 us of EN falling at all three locked corners, because the clamped tail lets the buffer's input pair and its cascode drain VREF. The planted fault pulldown_removed therefore cuts both the pull-down and the tail clamp, and `signoff sim signoff/lvref.toml disable` on a patched copy then read 57 mV to 185 mV at the three locked corners.
+
+| Planted fault | What the patch does | Caught by |
+|---|---|---|
+| lratio_far_end | M2 from 4.0 um to 12.0 um long, an L ratio of 0.25 | spec:tc, 321 ppm/C to 369 ppm/C at the locked corners in `signoff sim` on a patched copy |
+| vref_shorted | the pull-downs' gate bar on EN in place of ENB | spec:vref |
+| header_removed | a metal2 bridge across the core's header | spec:disable_current |
+| pulldown_removed | the VREF pull-down's and the tail clamp's drain vias cut | spec:disable_vref |
+
+The sign-off's fault runs in `.ci/run` on a clean clone of commit 2610f6c caught all four. Three patches change the layout only, so LVS fails under them as well, and the sign-off counted each as caught because its named row failed.
 
 The extracted netlist holds the bias resistor as its 38 bars of 25 um, with the four dummy bars beside them, and the supply sweep ran at all ten corners without an error in ngspice's log. The overflow that eight segments gave in an earlier schematic run did not appear. The supply bench sweeps VDD in 2 mV steps. With 1 mV steps at sf, 85 C, 1.0 V, R and C high, ngspice returned three points near 1.765 V with VREF at 1.18 V and PBIAS at -0.79 V, which is no physical state, and vmin_band then read 1.768 V. A 10 ms supply ramp on the same extracted netlist peaked at 0.295 V near 0.57 V and settled by 0.8 V, and the 2 mV sweep gives 0.788 V.
 
@@ -181,4 +190,4 @@ The hand bias current is V(SENSE) over the resistor's length times the sheet res
 
 ## Open items
 
-The corner crossings and the comparison of matched units' contacts stay open in signoff/pending for the next issue. The start-up margin at fs, -40 C, 1.0 V is the smallest of the block, 17 us after extraction.
+The corner crossings and the comparison of matched units' contacts stay open in signoff/pending for the next issue. The start-up margin at fs, -40 C, 1.0 V is the smallest of the block, about 17 us after extraction.

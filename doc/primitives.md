@@ -241,6 +241,6 @@ Each hand figure lies within 0.1 % of the schematic figure, so a unit of twice o
 |---|---|---|
 | ring_spacing_cut | draws the ring 0.1 um from the devices | DRC, difftap.3 on pair_centroid |
 | ring_removed | returns the ring's outline without drawing it | `make check-layout`, guard ring missing |
-| dummy_row_removed | leaves out the dummy row below every array | `make check-layout`, dummy row missing |
+| dummy_row_removed | keeps the place of the dummy row below every array but draws none of its units | `make check-layout`, dummy row missing |
 
 The patches are in tests/faults/, and signoff applies each one to a copy of the project.
