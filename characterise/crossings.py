@@ -12,7 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from characterise import ngspice
-from characterise.startup import INPUT_VDS_UT, Case, StartupError, bench, thermal_voltage
+from characterise.startup import INPUT_VDS_UT, Case, StartupError, bench, settle_time, thermal_voltage
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/lvref.toml"
@@ -192,15 +192,6 @@ def assess(case, outcome):
     return row
 
 
-def settle_time(values, name):
-    time_us = values.get("t_settle_us")
-    if time_us is None or not math.isfinite(time_us):
-        raise CrossingsError(f"{name} printed no settling time")
-    if time_us < 0:
-        raise CrossingsError(f"{name} gave a negative settling time, {time_us:g} us")
-    return time_us
-
-
 def number(value, unit, digits=4):
     return f"{value:.{digits}g} {unit}"
 
@@ -353,7 +344,7 @@ def crossings(netlist, limits, workers=None, folder=FOLDER):
         if error is None:
             try:
                 row.startup[name] = settle_time(values, f"{name} at {row.case.name}")
-            except CrossingsError as failure:
+            except StartupError as failure:
                 error = str(failure)
         if error is not None:
             row.startup_errors[name] = error

@@ -256,8 +256,8 @@ def sample_sigma(values):
 
 
 def settle_time(values, name):
-    """A settling time from a start-up bench, which must be there and must not be negative."""
-    if "t_settle_us" not in values:
+    """A settling time from a start-up bench, which must be there, finite and not negative."""
+    if "t_settle_us" not in values or not math.isfinite(values["t_settle_us"]):
         raise StartupError(f"{name} printed no settling time")
     if values["t_settle_us"] < 0:
         raise StartupError(f"{name} gave a negative settling time, {values['t_settle_us']:g} us")

@@ -92,9 +92,10 @@ def test_failed_run_is_kept_and_missed(monkeypatch):
     assert "run failed" in crossings.report([row], LIMITS, "a test run")
 
 
-def test_startup_without_time_fails_with_message():
-    with pytest.raises(crossings.CrossingsError, match="startup_vdd at tt printed no settling time"):
-        crossings.settle_time({"vref_dc": 0.2}, "startup_vdd at tt")
+@pytest.mark.parametrize("values", [{"vref_dc": 0.2}, {"t_settle_us": float("nan")}])
+def test_startup_without_time_fails_with_message(values):
+    with pytest.raises(crossings.StartupError, match="startup_vdd at tt printed no settling time"):
+        crossings.settle_time(values, "startup_vdd at tt")
 
 
 def test_startup_missing_is_not_met():

@@ -154,6 +154,8 @@ def test_settle_time():
     assert startup.settle_time({"t_settle_us": 42.0}, "bench") == 42.0
     with pytest.raises(startup.StartupError, match="no settling time"):
         startup.settle_time({}, "bench")
+    with pytest.raises(startup.StartupError, match="no settling time"):
+        startup.settle_time({"t_settle_us": float("inf")}, "bench")
     with pytest.raises(startup.StartupError, match="negative"):
         startup.settle_time({"t_settle_us": -2.4}, "bench")
 
