@@ -48,7 +48,7 @@ characterise:
 startup-study:
 	$(PYTHON) characterise/startup.py
 
-# op bench at the 40 corner crossings of the extracted lvref, start-up where near a limit, written to doc/
+# op bench and both start-up benches at the 40 corner crossings of the extracted lvref, written to doc/
 crossings: views
 	$(PYTHON) characterise/crossings.py
 

@@ -32,6 +32,7 @@ ROLES = {
     "startup_vdd": {"en": "stepped", "stepped": "vdd", "row": "startup_vdd"},
     "startup_en": {"en": "stepped", "stepped": "en", "row": "startup_en"},
     "restart_vdd": {"en": "stepped", "stepped": "vdd", "row": "startup_vdd"},
+    "restart_vdd_long": {"en": "stepped", "stepped": "vdd", "row": "startup_vdd"},
     "restart_en": {"en": "stepped", "stepped": "en", "row": "startup_en"},
     "disable": {"en": "stepped", "stepped": "en", "row": "disable_vref"},
 }

@@ -79,7 +79,10 @@ SUPPLY_CASES = ("sf_hot", "ff_hot", "fs_hot")
 EN_LOW_HOT = ("tt_hot", "ss_hot", "ff_hot", "sf_hot", "fs_hot")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 HEADER_SUPPLY = 1.0
-START_UP = ("startup_vdd", "startup_en", "restart_en", "restart_vdd")
+START_UP = ("startup_vdd", "startup_en", "restart_en", "restart_vdd", "restart_vdd_long")
+# Mismatch samples of start-up where the core node creeps slowest, and of the supply current where the core draws most
+SAMPLE_CASES = ("ss_cold", "fs_cold_1v0")
+SUPPLY_SAMPLE_CASE = "sf_hot"
 TEMPERATURES = (-40, 27, 85)
 HEADER_CASES = {
     f"{process}_{temp}_{passives}": Case(f"{process}_{temp}_{passives}", process, temp, HEADER_SUPPLY, passives, passives)
@@ -241,6 +244,14 @@ def slowest(values):
     return max(values)
 
 
+def greatest_with_coefficient(samples, nominal, hand):
+    """The greatest sample's supply current with the resistor coefficient's share at the nominal run added by hand."""
+    values = list(samples) + [nominal, hand]
+    if not samples or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise StartupError("the supply current under mismatch needs finite samples and both nominal figures")
+    return max(samples) + hand - nominal
+
+
 def margin_met(least, limit=MARGIN_DEGREES):
     """A loop that never crosses one has no margin to miss, as the budget reads."""
     return least is None or least >= limit
@@ -265,14 +276,14 @@ def settle_time(values, name):
 
 
 def own_rows(path=ROOT / "signoff" / "lvref.toml"):
-    """Our own rows of the disable bench, from the sign-off configuration."""
+    """Our own rows of the disable bench and the supply current under mismatch, from the sign-off configuration."""
     try:
         rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
-        return {name: float(rows[name]["max"]) for name in ("disable_vref", "disable_current")}
+        return {name: float(rows[name]["max"]) for name in ("disable_vref", "disable_current", "iq_mismatch")}
     except FileNotFoundError:
         raise StartupError(f"no sign-off configuration {path}") from None
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise StartupError(f"{path} does not give the disable rows ({error!r})") from None
+        raise StartupError(f"{path} does not give the disable and iq_mismatch rows ({error!r})") from None
 
 
 def header_ratio(needed, units):
@@ -372,6 +383,7 @@ NODE_CONTROL = [
     "print node_c_ff",
 ]
 SAMPLE_CONTROL = ["op", "let vref = v(vref)", "print vref"]
+SUPPLY_SAMPLE_CONTROL = ["op", "let iq_na = -i(vdd) * 1e9", "print iq_na"]
 CORE_CONTROL = ["op", "let vref = v(x)", "print vref"]
 OFFSET_CONTROL = ["op", "let offset_mv = (v(vref) - v(in)) * 1e3", "print offset_mv"]
 # Unlike the supply bench's first crossing, take the VDD above which VREF stays within 5% of its 1.8 V value.
@@ -446,9 +458,10 @@ def studies(runner):
         circuit, control = bench(name)
         for case in CASES:
             add(("startup", name, case), runner.job(case, name, circuit, control, measures=("t_settle_us",)))
-        for seed in range(1, SAMPLES + 1):
-            if name in ("startup_vdd", "startup_en"):
-                add(("sample_startup", name, seed), runner.job("ss_cold", f"{name}_mm", circuit, control, seed=seed, mismatch=True, measures=("t_settle_us",)))
+        if name in ("startup_vdd", "startup_en"):
+            for case in SAMPLE_CASES:
+                for seed in range(1, SAMPLES + 1):
+                    add(("sample_startup", name, case, seed), runner.job(case, f"{name}_mm", circuit, control, seed=seed, mismatch=True, measures=("t_settle_us",)))
 
     # operating point, with iq at three temperatures at each locked corner
     op_circuit, _ = bench("op")
@@ -463,6 +476,8 @@ def studies(runner):
     for case in LOCKED:
         for temp in TEMPERATURES:
             add(("iq", case, temp), runner.job(case, f"iq{temp}", op_circuit, control, temp=temp))
+    for seed in range(1, SAMPLES + 1):
+        add(("supply_sample", seed), runner.job(SUPPLY_SAMPLE_CASE, "supply_sample", op_circuit, SUPPLY_SAMPLE_CONTROL, seed=seed, mismatch=True, measures=("iq_na",)))
 
     # TC, line, minimum VDD and EN low at the locked corners, and EN low at 1.0 V and at every process hot
     for name in ("temp", "line", "supply", "off", "disable"):
@@ -562,10 +577,11 @@ def summarise(results, figures, parts, limits, rows):
             start_up[name, case] = value
             budget(f"{name} settling", CASES[case].label, value, START_UP_US, "max", "us")
     samples = {}
-    for name in ("startup_vdd", "startup_en"):
-        values = [settle_time(results[("sample_startup", name, seed)], f"{name} sample {seed}") for seed in range(1, SAMPLES + 1)]
-        samples[name] = (slowest(values), statistics.median(values))
-        budget(f"{name} slowest of {SAMPLES} samples", CASES["ss_cold"].label, samples[name][0], START_UP_US, "max", "us")
+    for case in SAMPLE_CASES:
+        for name in ("startup_vdd", "startup_en"):
+            values = [settle_time(results[("sample_startup", name, case, seed)], f"{name} at {case} sample {seed}") for seed in range(1, SAMPLES + 1)]
+            samples[name, case] = (slowest(values), statistics.median(values))
+            budget(f"{name} slowest of {SAMPLES} samples", CASES[case].label, samples[name, case][0], START_UP_US, "max", "us")
 
     # The core current over C_X is a figure only, since the capacitor that holds the loop stable sets C_X.
     ss = results[("op", "ss_cold")]
@@ -577,6 +593,11 @@ def summarise(results, figures, parts, limits, rows):
         label = ALL_CASES[case].label
         budget("supply current, EN high", label, results[("op", case)]["iq_na"], SUPPLY_NA, "max", "nA")
         budget("supply current, EN high, resistor coefficient by hand", label, results[("hand_op", case)]["iq_na"], SUPPLY_NA, "max", "nA")
+    supply_samples = [results[("supply_sample", seed)]["iq_na"] for seed in range(1, SAMPLES + 1)]
+    nominal, hand = results[("op", SUPPLY_SAMPLE_CASE)]["iq_na"], results[("hand_op", SUPPLY_SAMPLE_CASE)]["iq_na"]
+    greatest = greatest_with_coefficient(supply_samples, nominal, hand)
+    supply_spread = {"greatest": max(supply_samples), "mean": statistics.mean(supply_samples), "sigma": sample_sigma(supply_samples), "with_coefficient": greatest}
+    budget(f"supply current, greatest of {SAMPLES} samples, resistor coefficient by hand", ALL_CASES[SUPPLY_SAMPLE_CASE].label, greatest, rows["iq_mismatch"], "max", "nA")
 
     margins, returns = {}, {}
     for case in LOOPS:
@@ -695,7 +716,7 @@ def summarise(results, figures, parts, limits, rows):
 
     return {
         "low_supply": low_supply, "en_low": en_low, "headers": headers, "peaks": peaks,
-        "budgets": budgets, "start_up": start_up, "samples": samples, "node_c_ff": node_c, "core_pa": ss["core_pa"],
+        "budgets": budgets, "start_up": start_up, "samples": samples, "supply_spread": supply_spread, "node_c_ff": node_c, "core_pa": ss["core_pa"],
         "per_cx": per_cx, "margins": margins, "returns": returns, "sigma": sigma, "spec": spec, "bias": bias,
         "zero": zero, "zero_fitted": fitted, "signed_tc": dict(zip(ZERO_RATIOS, signed)), "ratio": ratio,
         "checks": checks, "hand_returns": {case: core_figures(results[("op", case)], parts)["hand_return"] for case in margins},
@@ -733,12 +754,18 @@ def report(summary, stamp, parameters=None):
         sense = "at most" if item["sense"] == "max" else "at least"
         lines.append(f"| {item['figure']} | {item['case']} | {fmt(item['value'])} {item['unit']} | {sense} {item['limit']:g} {item['unit']} | {'yes' if item['met'] else 'MISSED'} |")
 
-    lines += ["", "## Start-up", "", "| Case | VDD step | EN step | after a 5 us EN-low pulse | after a 5 us VDD dip |", "|---|---|---|---|---|"]
+    lines += ["", "## Start-up", "", "| Case | VDD step | EN step | after a 5 us EN-low pulse | after a 5 us VDD dip | after a 500 us VDD dip |", "|---|---|---|---|---|---|"]
     for case in CASES:
         lines.append("| " + CASES[case].label + " | " + " | ".join(f"{summary['start_up'][name, case]:.1f} us" for name in START_UP) + " |")
-    lines += ["", f"Over {SAMPLES} mismatch samples at {CASES['ss_cold'].label}, the slowest start-up is "
-              f"{summary['samples']['startup_vdd'][0]:.1f} us after a VDD step (median {summary['samples']['startup_vdd'][1]:.1f} us) "
-              f"and {summary['samples']['startup_en'][0]:.1f} us after an EN step (median {summary['samples']['startup_en'][1]:.1f} us)."]
+    for case in SAMPLE_CASES:
+        vdd_step, en_step = summary["samples"]["startup_vdd", case], summary["samples"]["startup_en", case]
+        lines += ["", f"Over {SAMPLES} mismatch samples at {CASES[case].label}, the slowest start-up is "
+                  f"{vdd_step[0]:.1f} us after a VDD step (median {vdd_step[1]:.1f} us) "
+                  f"and {en_step[0]:.1f} us after an EN step (median {en_step[1]:.1f} us)."]
+    spread_of_supply = summary["supply_spread"]
+    lines += ["", f"Over {SAMPLES} mismatch samples at {ALL_CASES[SUPPLY_SAMPLE_CASE].label}, the supply current has a mean of "
+              f"{spread_of_supply['mean']:.1f} nA, a sigma of {spread_of_supply['sigma']:.1f} nA and a greatest sample of {spread_of_supply['greatest']:.1f} nA, "
+              f"or {spread_of_supply['with_coefficient']:.1f} nA with the resistor coefficient's share at the nominal run added by hand."]
 
     lines += ["", "## Return ratio at M2's gate", "", "| Case | at DC | hand, gm2/(gms1 + gds2) | crossings of one (frequency, phase margin) |", "|---|---|---|---|"]
     for case, (least, crossings) in summary["margins"].items():

@@ -82,6 +82,8 @@ def test_planted_size_slip_fails(copy):
         ("benches/lvref/restart_en.sp", "let band = 0.01 * vref_dc", "let band = 0.0099 * vref_dc", False),
         ("benches/lvref/startup_en.sp", "pwl(0 0 1u {vdd})", "pwl(0 0 1.01u {vdd})", False),
         ("benches/lvref/restart_vdd.sp", "16u 0 17u {vdd}", "16u 0 16.99u {vdd}", False),
+        ("benches/lvref/restart_vdd_long.sp", "511u 0 512u {vdd}", "511u 0 512.01u {vdd}", False),
+        ("benches/lvref/restart_vdd_long.sp", "let band = 0.01 * vref_dc", "let band = 0.0101 * vref_dc", False),
         ("benches/lvref/disable.sp", "at=21u", "at=21.01u", False),
         ("benches/lvref/disable.sp", "at=21u", "at=20.99u", False),
         ("benches/lvref/startup_vdd.sp", "cload vref 0 2p", "cload vref 0 2.01p", False),

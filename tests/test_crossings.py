@@ -1,4 +1,4 @@
-"""Corner crossings: case list, selection and failures, without the extraction."""
+"""Corner crossings: case list, start-up at every case and failures, without the extraction."""
 
 import pytest
 
@@ -106,3 +106,87 @@ def test_startup_missing_is_not_met():
     assert not crossings.startup_met(row, LIMITS)
     row.startup["startup_en"] = 60.0
     assert crossings.startup_met(row, LIMITS)
+
+
+def fake_crossings(monkeypatch, tmp_path, startup):
+    queued = []
+
+    def run_jobs(jobs, workers=None):
+        queued.extend(jobs)
+        return [(FIGURES, None) if job["folder"].parent.name == "op" else startup for job in jobs]
+
+    monkeypatch.setattr(crossings, "bench", lambda name, cell: (f"* {name}\n", ["run"]))
+    monkeypatch.setattr(crossings, "run_jobs", run_jobs)
+    rows = crossings.crossings("lvref.spice", LIMITS, workers=1, folder=tmp_path / "build" / "crossings")
+    return rows, queued
+
+
+def timed_row(name, vdd_us, en_us):
+    row = crossings.assess(crossings.Case(name, "tt", 85, 1.8, "low", "low"), (FIGURES, None))
+    row.startup = {"startup_vdd": vdd_us, "startup_en": en_us}
+    return row
+
+
+def test_startup_runs_at_every_case(monkeypatch, tmp_path):
+    rows, queued = fake_crossings(monkeypatch, tmp_path, ({"t_settle_us": 20.0}, None))
+    names = {case.name for case in crossings.cases()}
+    for bench in crossings.START_UP:
+        assert {job["folder"].name for job in queued if job["folder"].parent.name == bench} == names
+    assert all(row.reasons == [] and crossings.case_met(row, LIMITS) for row in rows)
+
+
+def test_case_far_from_limits_is_reported():
+    row = timed_row("tt_hot_1v8_low", 20.0, 21.0)
+    assert crossings.reasons(row, LIMITS) == []
+    text = crossings.report([row], LIMITS, "a test run")
+    assert "| tt_hot_1v8_low |  | 20.0 us | 21.0 us | met |" in text
+    assert "1 of 1 cases met every limit." in text
+    assert "## Not run" not in text
+    assert "The crossings run no other bench." in text
+
+
+@pytest.mark.parametrize("bench", ["startup_vdd", "startup_en"])
+@pytest.mark.parametrize("time_us, met", [(100.2, False), (99.8, True)])
+def test_startup_limit_decides_case(bench, time_us, met):
+    row = timed_row("tt_hot_1v8_low", 40.0, 40.0)
+    row.startup[bench] = time_us
+    assert crossings.op_met(row, LIMITS)
+    assert crossings.case_met(row, LIMITS) is met
+    text = crossings.report([row], LIMITS, "a test run")
+    assert f"{int(met)} of 1 cases met every limit." in text
+
+
+@pytest.mark.parametrize(
+    "startup, error",
+    [
+        ((None, "ngspice failed on run.sp (exit 1): timestep too small"), "ngspice failed on run.sp (exit 1): timestep too small"),
+        (({"vref_dc": 0.2}, None), "startup_vdd at tt_cold_1v0_high printed no settling time"),
+    ],
+)
+def test_failed_startup_is_missed_and_shown(monkeypatch, tmp_path, startup, error):
+    rows, _ = fake_crossings(monkeypatch, tmp_path, startup)
+    row = rows[0]
+    assert crossings.op_met(row, LIMITS)
+    assert not crossings.case_met(row, LIMITS)
+    assert row.startup_errors["startup_vdd"] == error
+    text = crossings.report(rows, LIMITS, "a test run")
+    assert "| tt_cold_1v0_high |  | run failed | run failed | MISSED |" in text
+    assert "0 of 40 cases met every limit. 40 cases had a run that failed." in text
+    assert f"- startup_vdd at tt_cold_1v0_high: {row.startup_errors['startup_vdd']}" in text
+    assert "No case gave a start-up time after a VDD step. No case gave a start-up time after an EN step." in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_case_line(order):
+    rows = [timed_row("early", 30.0, 55.0), timed_row("late", 45.0, 25.0)][::order]
+    line = crossings.slowest_text(rows)
+    assert line == "The slowest case after a VDD step is late, at 45.0 us. The slowest case after an EN step is early, at 55.0 us."
+    assert line in crossings.report(rows, LIMITS, "a test run")
+
+
+def test_slowest_case_line_counts_untimed_cases():
+    rows = [timed_row("early", 30.0, 55.0), crossings.assess(CASE, (FIGURES, None))]
+    assert crossings.slowest_text(rows) == (
+        "The slowest case after a VDD step is early, at 30.0 us, though only 1 of 2 cases gave a time. "
+        "The slowest case after an EN step is early, at 55.0 us, though only 1 of 2 cases gave a time."
+    )

@@ -8,7 +8,7 @@ from characterise import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ["startup_vdd", "startup_en"]
-RESTART_DECKS = ["restart_en", "restart_vdd"]
+RESTART_DECKS = {"restart_en": 16, "restart_vdd": 16, "restart_vdd_long": 511}
 FINAL = 0.2
 
 # VREF's waveform after t = 0; its DC value is FINAL, and the 1% band starts at 0.198 V.
@@ -19,15 +19,16 @@ WAVEFORMS = {
     "outside_at_end": "pwl(0 0 1m 0.18)",
 }
 
-# VREF holds FINAL, falls while the block is off and comes back; the restart decks count from 16 us.
-RESTART_WAVEFORMS = {
-    "back_at_50us": "pwl(0 0.2 11u 0.2 12u 0 66u 0.198 76u 0.2)",
-    "back_at_81us": "pwl(0 0.2 11u 0.2 12u 0 97u 0.198 107u 0.2)",
-    "back_at_101us": "pwl(0 0.2 11u 0.2 12u 0 117u 0.198 127u 0.2)",
-    "never_outside": "pwl(0 0.2 1m 0.2)",
-    "outside_at_end": "pwl(0 0.2 11u 0.2 12u 0 1m 0.18)",
-    "back_before_release": "pwl(0 0.2 11u 0.2 12u 0 13u 0.2)",
-}
+# VREF holds FINAL, falls while the block is off and comes back; each restart deck counts from its release in us.
+def restart_waveforms(release):
+    return {
+        "back_at_50us": f"pwl(0 0.2 11u 0.2 12u 0 {release + 50}u 0.198 {release + 60}u 0.2)",
+        "back_at_81us": f"pwl(0 0.2 11u 0.2 12u 0 {release + 81}u 0.198 {release + 91}u 0.2)",
+        "back_at_101us": f"pwl(0 0.2 11u 0.2 12u 0 {release + 101}u 0.198 {release + 111}u 0.2)",
+        "never_outside": "pwl(0 0.2 1m 0.2)",
+        "outside_at_end": "pwl(0 0.2 11u 0.2 12u 0 4m 0.18)",
+        "back_before_release": "pwl(0 0.2 11u 0.2 12u 0 13u 0.2)",
+    }
 
 
 def split(deck):
@@ -76,7 +77,7 @@ def test_outside_at_end_gives_no_figure(deck):
 
 
 def restart(deck, case):
-    return settle(deck, case, RESTART_WAVEFORMS)
+    return settle(deck, case, restart_waveforms(RESTART_DECKS[deck]))
 
 
 @pytest.mark.parametrize("deck", RESTART_DECKS)

@@ -161,11 +161,36 @@ def test_settle_time():
 
 
 def test_own_rows():
-    assert startup.own_rows() == {"disable_vref": 10.0, "disable_current": 10.0}
+    assert startup.own_rows() == {"disable_vref": 10.0, "disable_current": 10.0, "iq_mismatch": 500.0}
     with pytest.raises(startup.StartupError, match="no sign-off configuration"):
         startup.own_rows(CASES / "absent.toml")
-    with pytest.raises(startup.StartupError, match="disable rows"):
+    with pytest.raises(startup.StartupError, match="disable and iq_mismatch rows"):
         startup.own_rows(CASES / "lvref_buffered_garbled.toml")
+
+
+def test_own_rows_without_supply_mismatch_row_fails(tmp_path):
+    text = (ROOT / "signoff" / "lvref.toml").read_text().replace('name = "iq_mismatch"', 'name = "iq_samples"')
+    (tmp_path / "lvref.toml").write_text(text)
+    with pytest.raises(startup.StartupError, match="iq_mismatch"):
+        startup.own_rows(tmp_path / "lvref.toml")
+
+
+# greatest of the samples, with the coefficient's share at the nominal run added
+@pytest.mark.parametrize("samples", [[430.0, 465.0, 412.0], [465.0, 412.0, 430.0]])
+def test_greatest_with_coefficient_takes_greatest(samples):
+    assert startup.greatest_with_coefficient(samples, 416.0, 439.0) == pytest.approx(488.0)
+
+
+@pytest.mark.parametrize("greatest, met", [(476.99, True), (477.01, False)])
+def test_greatest_with_coefficient_against_row(greatest, met):
+    value = startup.greatest_with_coefficient([400.0, greatest], 416.0, 439.0)
+    assert startup.judge(value, 500.0, "max") is met
+
+
+@pytest.mark.parametrize("samples, nominal, hand", [([], 416.0, 439.0), ([float("nan"), 400.0], 416.0, 439.0), ([400.0], None, 439.0), ([400.0], 416.0, "439")])
+def test_greatest_with_coefficient_refuses_garbled_input(samples, nominal, hand):
+    with pytest.raises(startup.StartupError, match="finite samples"):
+        startup.greatest_with_coefficient(samples, nominal, hand)
 
 
 def test_parameter_file_without_sheet_resistance_fails(tmp_path, monkeypatch):

@@ -18,7 +18,7 @@ make check-layout  # the guard-ring, dummy and unit-contact check on every built
 make test          # runs the tests, the short comparison and the sign-off, then prints the open items and the comparison
 make characterise  # the pair study, the L-ratio sweep and the equation check, about a minute on eight cores
 make startup-study # the buffered gate's start-up, return ratio, bias, headers and mismatch over fourteen cases, about two minutes on eight cores
-make crossings     # the op bench on the extracted lvref at the 40 corner crossings, start-up where a figure is near its limit, once and outside CI
+make crossings     # the op bench and both start-up benches on the extracted lvref at the 40 corner crossings, once and outside CI
 ```
 
 The set-up needs `python3` to be Python 3.11 or 3.12. hdl21 7.0.0 and sky130-hdl21 7.0.0 take nothing newer than 3.12, and the pinned numpy takes nothing older than 3.11, so `.ci/run` checks the interpreter first and stops with a message on any other version. It creates `.venv` (numpy, scipy, pytest, gdstk, matplotlib, klayout) from requirements.txt and `.venv-hdl21` (hdl21, sky130-hdl21) from requirements-hdl21.txt, both with exact versions, and installs the skylayout package into `.venv` with `pip install -e .`. requirements.txt also pins setuptools, which builds that package. The netlist generator runs in `.venv-hdl21` and everything else in `.venv`.
