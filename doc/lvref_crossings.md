@@ -3,11 +3,11 @@
 
 ## The run
 
-This report comes from `make crossings` at commit e200edb with a clean tree, with ngspice-45. It judges the signed-off lvref, the buffered gate, on the flat netlist that `signoff extract signoff/lvref.toml lvref` wrote to build/extracted/lvref.spice in the same run. Every figure below is from that run.
+This report comes from `make crossings` at commit 6b17a86 with a clean tree, with ngspice-45. It judges the signed-off lvref, the buffered gate, on the flat netlist that `signoff extract signoff/lvref.toml lvref` wrote to build/extracted/lvref.spice in the same run. Every figure below is from that run.
 
-The op bench ran at every process corner of the kit (tt, ss, ff, sf, fs), at -40 C and 85 C, at 1.0 V and 1.8 V, and with R and C both high and both low, 40 cases in all. Each run used one ngspice thread, seed 1 and gmin=1e-15. Both start-up benches then ran at every case where VREF, the supply current or the headroom lay within 20% of its limit or beyond it.
+The op bench ran at every process corner of the kit (tt, ss, ff, sf, fs), at -40 C and 85 C, at 1.0 V and 1.8 V, and with R and C both high and both low, 40 cases in all. Each run used one ngspice thread, seed 1 and gmin=1e-15. Both start-up benches then ran at every case, whatever its operating point, and a case is met only when its operating point and both start-up times meet their limits.
 
-40 of 40 cases met every limit they were judged against. No run failed.
+40 of 40 cases met every limit. No run failed.
 
 ## Limits
 
@@ -16,7 +16,8 @@ The op bench ran at every process corner of the kit (tt, ss, ff, sf, fs), at -40
 | VREF | at least 0.1 V | row vref of signoff/lvref.limits.toml |
 | supply current, EN high | at most 500 nA | row iq |
 | headroom, the lesser drain-source voltage of the buffer's two input devices in thermal voltages | at least 4 UT | budget of the design note "lvref with the buffered gate" |
-| start-up after a VDD step and after an EN step | at most 100 us | rows startup_vdd and startup_en |
+| start-up after a VDD step | at most 100 us | row startup_vdd |
+| start-up after an EN step | at most 100 us | row startup_en |
 
 The design note budgets the headroom at 1.0 V only. We judge it at 1.8 V as well, where it is larger.
 
@@ -24,55 +25,94 @@ The design note budgets the headroom at 1.0 V only. We judge it at 1.8 V as well
 
 | Case | Process | Temperature | VDD | R and C | VREF | supply current | input p, drain-source | input n, drain-source | Met |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_cold_1v0_high | tt | -40 C | 1.0 V | high | 0.2187 V | 167.4 nA | 28.0 UT | 27.7 UT | met |
-| tt_cold_1v0_low | tt | -40 C | 1.0 V | low | 0.2187 V | 231.4 nA | 28.1 UT | 27.7 UT | met |
-| tt_cold_1v8_high | tt | -40 C | 1.8 V | high | 0.2190 V | 178.0 nA | 65.6 UT | 65.4 UT | met |
-| tt_cold_1v8_low | tt | -40 C | 1.8 V | low | 0.2190 V | 245.3 nA | 65.7 UT | 65.5 UT | met |
-| tt_hot_1v0_high | tt | 85 C | 1.0 V | high | 0.2185 V | 191.0 nA | 11.8 UT | 11.7 UT | met |
-| tt_hot_1v0_low | tt | 85 C | 1.0 V | low | 0.2185 V | 228.4 nA | 12.0 UT | 11.9 UT | met |
-| tt_hot_1v8_high | tt | 85 C | 1.8 V | high | 0.2193 V | 204.0 nA | 36.2 UT | 36.1 UT | met |
-| tt_hot_1v8_low | tt | 85 C | 1.8 V | low | 0.2193 V | 243.7 nA | 36.3 UT | 36.2 UT | met |
-| ss_cold_1v0_high | ss | -40 C | 1.0 V | high | 0.2078 V | 173.2 nA | 29.6 UT | 29.2 UT | met |
-| ss_cold_1v0_low | ss | -40 C | 1.0 V | low | 0.2078 V | 239.2 nA | 29.7 UT | 29.3 UT | met |
-| ss_cold_1v8_high | ss | -40 C | 1.8 V | high | 0.2081 V | 184.9 nA | 67.1 UT | 66.9 UT | met |
-| ss_cold_1v8_low | ss | -40 C | 1.8 V | low | 0.2081 V | 254.9 nA | 67.2 UT | 67.0 UT | met |
-| ss_hot_1v0_high | ss | 85 C | 1.0 V | high | 0.2074 V | 142.9 nA | 12.6 UT | 12.5 UT | met |
-| ss_hot_1v0_low | ss | 85 C | 1.0 V | low | 0.2074 V | 186.4 nA | 12.8 UT | 12.6 UT | met |
-| ss_hot_1v8_high | ss | 85 C | 1.8 V | high | 0.2081 V | 152.3 nA | 36.9 UT | 36.8 UT | met |
-| ss_hot_1v8_low | ss | 85 C | 1.8 V | low | 0.2081 V | 196.8 nA | 37.0 UT | 36.9 UT | met |
-| ff_cold_1v0_high | ff | -40 C | 1.0 V | high | 0.2296 V | 161.8 nA | 26.4 UT | 26.1 UT | met |
-| ff_cold_1v0_low | ff | -40 C | 1.0 V | low | 0.2295 V | 223.5 nA | 26.5 UT | 26.2 UT | met |
-| ff_cold_1v8_high | ff | -40 C | 1.8 V | high | 0.2299 V | 171.4 nA | 64.1 UT | 63.9 UT | met |
-| ff_cold_1v8_low | ff | -40 C | 1.8 V | low | 0.2299 V | 236.0 nA | 64.2 UT | 63.9 UT | met |
-| ff_hot_1v0_high | ff | 85 C | 1.0 V | high | 0.2295 V | 301.7 nA | 11.1 UT | 11.0 UT | met |
-| ff_hot_1v0_low | ff | 85 C | 1.0 V | low | 0.2295 V | 339.1 nA | 11.2 UT | 11.1 UT | met |
-| ff_hot_1v8_high | ff | 85 C | 1.8 V | high | 0.2304 V | 318.8 nA | 35.4 UT | 35.3 UT | met |
-| ff_hot_1v8_low | ff | 85 C | 1.8 V | low | 0.2304 V | 359.6 nA | 35.5 UT | 35.4 UT | met |
-| sf_cold_1v0_high | sf | -40 C | 1.0 V | high | 0.2350 V | 150.2 nA | 24.6 UT | 24.3 UT | met |
-| sf_cold_1v0_low | sf | -40 C | 1.0 V | low | 0.2350 V | 207.1 nA | 24.7 UT | 24.4 UT | met |
-| sf_cold_1v8_high | sf | -40 C | 1.8 V | high | 0.2353 V | 160.2 nA | 62.4 UT | 62.2 UT | met |
-| sf_cold_1v8_low | sf | -40 C | 1.8 V | low | 0.2353 V | 220.5 nA | 62.5 UT | 62.3 UT | met |
-| sf_hot_1v0_high | sf | 85 C | 1.0 V | high | 0.2333 V | 355.3 nA | 9.8 UT | 9.7 UT | met |
-| sf_hot_1v0_low | sf | 85 C | 1.0 V | low | 0.2333 V | 392.0 nA | 10.0 UT | 9.9 UT | met |
-| sf_hot_1v8_high | sf | 85 C | 1.8 V | high | 0.2341 V | 374.6 nA | 34.1 UT | 34.1 UT | met |
-| sf_hot_1v8_low | sf | 85 C | 1.8 V | low | 0.2341 V | 415.8 nA | 34.3 UT | 34.2 UT | met |
-| fs_cold_1v0_high | fs | -40 C | 1.0 V | high | 0.2026 V | 187.9 nA | 31.0 UT | 30.7 UT | met |
-| fs_cold_1v0_low | fs | -40 C | 1.0 V | low | 0.2026 V | 259.2 nA | 31.1 UT | 30.7 UT | met |
-| fs_cold_1v8_high | fs | -40 C | 1.8 V | high | 0.2029 V | 199.1 nA | 68.4 UT | 68.2 UT | met |
-| fs_cold_1v8_low | fs | -40 C | 1.8 V | low | 0.2029 V | 273.7 nA | 68.4 UT | 68.2 UT | met |
-| fs_hot_1v0_high | fs | 85 C | 1.0 V | high | 0.2032 V | 182.4 nA | 13.9 UT | 13.8 UT | met |
-| fs_hot_1v0_low | fs | 85 C | 1.0 V | low | 0.2032 V | 231.5 nA | 14.0 UT | 13.8 UT | met |
-| fs_hot_1v8_high | fs | 85 C | 1.8 V | high | 0.2039 V | 195.8 nA | 38.2 UT | 38.1 UT | met |
-| fs_hot_1v8_low | fs | 85 C | 1.8 V | low | 0.2039 V | 247.4 nA | 38.2 UT | 38.1 UT | met |
+| tt_cold_1v0_high | tt | -40 C | 1.0 V | high | 0.2187 V | 168.3 nA | 27.8 UT | 27.5 UT | met |
+| tt_cold_1v0_low | tt | -40 C | 1.0 V | low | 0.2187 V | 232.7 nA | 27.9 UT | 27.6 UT | met |
+| tt_cold_1v8_high | tt | -40 C | 1.8 V | high | 0.2190 V | 176.1 nA | 65.8 UT | 65.6 UT | met |
+| tt_cold_1v8_low | tt | -40 C | 1.8 V | low | 0.2190 V | 243.0 nA | 65.8 UT | 65.6 UT | met |
+| tt_hot_1v0_high | tt | 85 C | 1.0 V | high | 0.2184 V | 190.6 nA | 11.9 UT | 11.7 UT | met |
+| tt_hot_1v0_low | tt | 85 C | 1.0 V | low | 0.2184 V | 228.0 nA | 12.0 UT | 11.9 UT | met |
+| tt_hot_1v8_high | tt | 85 C | 1.8 V | high | 0.2192 V | 202.2 nA | 36.4 UT | 36.3 UT | met |
+| tt_hot_1v8_low | tt | 85 C | 1.8 V | low | 0.2192 V | 241.6 nA | 36.5 UT | 36.4 UT | met |
+| ss_cold_1v0_high | ss | -40 C | 1.0 V | high | 0.2078 V | 174.9 nA | 29.2 UT | 28.9 UT | met |
+| ss_cold_1v0_low | ss | -40 C | 1.0 V | low | 0.2078 V | 241.6 nA | 29.3 UT | 29.0 UT | met |
+| ss_cold_1v8_high | ss | -40 C | 1.8 V | high | 0.2081 V | 183.0 nA | 67.2 UT | 67.0 UT | met |
+| ss_cold_1v8_low | ss | -40 C | 1.8 V | low | 0.2081 V | 252.5 nA | 67.3 UT | 67.1 UT | met |
+| ss_hot_1v0_high | ss | 85 C | 1.0 V | high | 0.2074 V | 142.8 nA | 12.6 UT | 12.4 UT | met |
+| ss_hot_1v0_low | ss | 85 C | 1.0 V | low | 0.2074 V | 186.3 nA | 12.7 UT | 12.6 UT | met |
+| ss_hot_1v8_high | ss | 85 C | 1.8 V | high | 0.2080 V | 150.4 nA | 37.1 UT | 37.0 UT | met |
+| ss_hot_1v8_low | ss | 85 C | 1.8 V | low | 0.2080 V | 194.4 nA | 37.2 UT | 37.1 UT | met |
+| ff_cold_1v0_high | ff | -40 C | 1.0 V | high | 0.2295 V | 162.2 nA | 26.3 UT | 26.0 UT | met |
+| ff_cold_1v0_low | ff | -40 C | 1.0 V | low | 0.2295 V | 224.1 nA | 26.4 UT | 26.1 UT | met |
+| ff_cold_1v8_high | ff | -40 C | 1.8 V | high | 0.2299 V | 169.8 nA | 64.2 UT | 64.0 UT | met |
+| ff_cold_1v8_low | ff | -40 C | 1.8 V | low | 0.2298 V | 234.1 nA | 64.3 UT | 64.1 UT | met |
+| ff_hot_1v0_high | ff | 85 C | 1.0 V | high | 0.2294 V | 300.9 nA | 11.1 UT | 11.0 UT | met |
+| ff_hot_1v0_low | ff | 85 C | 1.0 V | low | 0.2294 V | 338.3 nA | 11.2 UT | 11.1 UT | met |
+| ff_hot_1v8_high | ff | 85 C | 1.8 V | high | 0.2303 V | 317.0 nA | 35.6 UT | 35.5 UT | met |
+| ff_hot_1v8_low | ff | 85 C | 1.8 V | low | 0.2303 V | 357.5 nA | 35.7 UT | 35.6 UT | met |
+| sf_cold_1v0_high | sf | -40 C | 1.0 V | high | 0.2349 V | 151.3 nA | 24.4 UT | 24.2 UT | met |
+| sf_cold_1v0_low | sf | -40 C | 1.0 V | low | 0.2349 V | 208.7 nA | 24.5 UT | 24.2 UT | met |
+| sf_cold_1v8_high | sf | -40 C | 1.8 V | high | 0.2352 V | 158.8 nA | 62.6 UT | 62.4 UT | met |
+| sf_cold_1v8_low | sf | -40 C | 1.8 V | low | 0.2352 V | 218.8 nA | 62.7 UT | 62.5 UT | met |
+| sf_hot_1v0_high | sf | 85 C | 1.0 V | high | 0.2331 V | 354.2 nA | 9.9 UT | 9.8 UT | met |
+| sf_hot_1v0_low | sf | 85 C | 1.0 V | low | 0.2331 V | 391.0 nA | 10.0 UT | 9.9 UT | met |
+| sf_hot_1v8_high | sf | 85 C | 1.8 V | high | 0.2339 V | 372.1 nA | 34.4 UT | 34.3 UT | met |
+| sf_hot_1v8_low | sf | 85 C | 1.8 V | low | 0.2340 V | 413.0 nA | 34.5 UT | 34.4 UT | met |
+| fs_cold_1v0_high | fs | -40 C | 1.0 V | high | 0.2026 V | 188.3 nA | 30.9 UT | 30.6 UT | met |
+| fs_cold_1v0_low | fs | -40 C | 1.0 V | low | 0.2026 V | 259.9 nA | 31.0 UT | 30.6 UT | met |
+| fs_cold_1v8_high | fs | -40 C | 1.8 V | high | 0.2030 V | 196.6 nA | 68.8 UT | 68.5 UT | met |
+| fs_cold_1v8_low | fs | -40 C | 1.8 V | low | 0.2029 V | 270.6 nA | 68.8 UT | 68.5 UT | met |
+| fs_hot_1v0_high | fs | 85 C | 1.0 V | high | 0.2032 V | 181.9 nA | 13.9 UT | 13.8 UT | met |
+| fs_hot_1v0_low | fs | 85 C | 1.0 V | low | 0.2032 V | 230.9 nA | 14.0 UT | 13.9 UT | met |
+| fs_hot_1v8_high | fs | 85 C | 1.8 V | high | 0.2038 V | 193.6 nA | 38.4 UT | 38.3 UT | met |
+| fs_hot_1v8_low | fs | 85 C | 1.8 V | low | 0.2038 V | 244.6 nA | 38.5 UT | 38.4 UT | met |
 
 ## Start-up
 
-| Case | Why it ran | after a VDD step | after an EN step | Met |
+The second column names the operating-point figures that lie within 20% of their limit or beyond it.
+
+| Case | Near a limit | after a VDD step | after an EN step | Met |
 |---|---|---|---|---|
-| sf_hot_1v8_low | supply current 415.8 nA, within 20% of its limit of 500 nA | 21.5 us | 21.0 us | met |
+| tt_cold_1v0_high |  | 62.5 us | 62.3 us | met |
+| tt_cold_1v0_low |  | 59.8 us | 59.6 us | met |
+| tt_cold_1v8_high |  | 65.9 us | 65.3 us | met |
+| tt_cold_1v8_low |  | 54.8 us | 54.4 us | met |
+| tt_hot_1v0_high |  | 28.9 us | 28.9 us | met |
+| tt_hot_1v0_low |  | 22.0 us | 22.1 us | met |
+| tt_hot_1v8_high |  | 27.2 us | 22.8 us | met |
+| tt_hot_1v8_low |  | 21.5 us | 18.1 us | met |
+| ss_cold_1v0_high |  | 70.5 us | 70.4 us | met |
+| ss_cold_1v0_low |  | 55.7 us | 55.7 us | met |
+| ss_cold_1v8_high |  | 63.9 us | 63.1 us | met |
+| ss_cold_1v8_low |  | 49.3 us | 49.4 us | met |
+| ss_hot_1v0_high |  | 31.5 us | 31.6 us | met |
+| ss_hot_1v0_low |  | 23.7 us | 23.7 us | met |
+| ss_hot_1v8_high |  | 27.9 us | 27.7 us | met |
+| ss_hot_1v8_low |  | 21.6 us | 21.5 us | met |
+| ff_cold_1v0_high |  | 46.7 us | 46.7 us | met |
+| ff_cold_1v0_low |  | 37.3 us | 37.4 us | met |
+| ff_cold_1v8_high |  | 42.5 us | 41.7 us | met |
+| ff_cold_1v8_low |  | 39.3 us | 38.7 us | met |
+| ff_hot_1v0_high |  | 23.4 us | 23.6 us | met |
+| ff_hot_1v0_low |  | 18.6 us | 18.8 us | met |
+| ff_hot_1v8_high |  | 24.8 us | 19.1 us | met |
+| ff_hot_1v8_low |  | 19.7 us | 15.2 us | met |
+| sf_cold_1v0_high |  | 43.7 us | 43.7 us | met |
+| sf_cold_1v0_low |  | 34.1 us | 34.2 us | met |
+| sf_cold_1v8_high |  | 34.6 us | 34.4 us | met |
+| sf_cold_1v8_low |  | 31.3 us | 31.2 us | met |
+| sf_hot_1v0_high |  | 29.7 us | 29.9 us | met |
+| sf_hot_1v0_low |  | 23.4 us | 23.5 us | met |
+| sf_hot_1v8_high |  | 25.2 us | 23.7 us | met |
+| sf_hot_1v8_low | supply current 413 nA, within 20% of its limit of 500 nA | 19.9 us | 18.3 us | met |
+| fs_cold_1v0_high |  | 56.4 us | 54.6 us | met |
+| fs_cold_1v0_low |  | 47.1 us | 46.9 us | met |
+| fs_cold_1v8_high |  | 44.6 us | 51.5 us | met |
+| fs_cold_1v8_low |  | 67.2 us | 34.1 us | met |
+| fs_hot_1v0_high |  | 23.0 us | 23.0 us | met |
+| fs_hot_1v0_low |  | 17.8 us | 17.9 us | met |
+| fs_hot_1v8_high |  | 21.9 us | 21.8 us | met |
+| fs_hot_1v8_low |  | 17.2 us | 17.1 us | met |
 
-## Not run
-
-The start-up benches did not run at 39 cases, where VREF, the supply current and the headroom were all further than 20% from their limits. They are tt_cold_1v0_high, tt_cold_1v0_low, tt_cold_1v8_high, tt_cold_1v8_low, tt_hot_1v0_high, tt_hot_1v0_low, tt_hot_1v8_high, tt_hot_1v8_low, ss_cold_1v0_high, ss_cold_1v0_low, ss_cold_1v8_high, ss_cold_1v8_low, ss_hot_1v0_high, ss_hot_1v0_low, ss_hot_1v8_high, ss_hot_1v8_low, ff_cold_1v0_high, ff_cold_1v0_low, ff_cold_1v8_high, ff_cold_1v8_low, ff_hot_1v0_high, ff_hot_1v0_low, ff_hot_1v8_high, ff_hot_1v8_low, sf_cold_1v0_high, sf_cold_1v0_low, sf_cold_1v8_high, sf_cold_1v8_low, sf_hot_1v0_high, sf_hot_1v0_low, sf_hot_1v8_high, fs_cold_1v0_high, fs_cold_1v0_low, fs_cold_1v8_high, fs_cold_1v8_low, fs_hot_1v0_high, fs_hot_1v0_low, fs_hot_1v8_high, fs_hot_1v8_low.
+The slowest case after a VDD step is ss_cold_1v0_high, at 70.5 us. The slowest case after an EN step is ss_cold_1v0_high, at 70.4 us.
 
 The crossings run no other bench. TC, line regulation, minimum VDD, the EN-low rows and the restart benches stand at the ten corners of the sign-off only.
