@@ -23,8 +23,8 @@ Findings of the design review
    * - F2
      - Under mismatch the step at hand-over leaves the 1% band, and signoff judges the start-up rows without mismatch.
      - serious
-     - The buffered gate has no hand-over, so no step is left to bound. Both start-up benches run over 40 mismatch samples at ss, -40 C instead. In the sign-off of ``.ci/run`` on a clean clone of commit 2610f6c the slowest extracted sample took 72.8 us.
-     - Our rows startup_vdd_mismatch and startup_en_mismatch in signoff/lvref.toml.
+     - The buffered gate has no hand-over, so no step is left to bound. Both start-up benches run over 40 mismatch samples at ss, -40 C and at fs, -40 C, 1.0 V instead (see N1). In a sign-off run with the sizes of commit cfa4763 the slowest extracted sample took 71.8 us, at ss, -40 C.
+     - Our rows startup_vdd_mismatch and startup_en_mismatch at ss_cold and fs_cold_1v0 in signoff/lvref.toml.
    * - F3
      - With the L ratio chosen near 0.5 the far sweep end moves the TC by too little, and the lratio_far_end fault goes uncaught.
      - serious
@@ -216,7 +216,7 @@ These reviews ran the schematic buffered gate at cases its own study does not co
    * - K3
      - Start-up took 102.9 us at fs, -40 C, 1.0 V, R and C high, with the core carrying 77 pA into C_X.
      - serious
-     - C_X is 8.5 x 8.5 um in place of 10.25 x 10.25 um, the tail 1.4/2 and the kick 1/1. In the study the case takes 49.5 us, and after extraction 80.3 us after a VDD step and 83.4 us after an EN pulse, the slowest of the block. The design note records the attempts.
+     - C_X is 8.5 x 8.5 um in place of 10.25 x 10.25 um, the tail 1.4/2 and the kick 1/1. In the study the case takes 49.5 us, and after extraction 80.3 us after a VDD step and 83.4 us after an EN pulse, the slowest of the block. The design note records the attempts. Mismatch at this corner then took samples past 100 us, and N1 took C_X to 7.0 um.
      - As K1, with the 40-sample start-up at ss, -40 C (slowest 76.8 us in the study, 72.8 us after extraction).
    * - K4
      - A 10 ms supply ramp lifted VREF to 0.50 V to 0.52 V near a VDD of 0.9 V at fs, -40 C.
@@ -292,10 +292,30 @@ The record of this draw names five of its ten faults, the five that passed every
      - Only the comparison of the committed LEF. The drain still reaches VREF through the metal1 bar.
      - The layout check, which compares the cuts of the units of every matched array, with the planted patch unit_lvref_m2_drain in tests/test_unit_contacts.py.
 
+Start-up under mismatch
+-----------------------
+
+The sign-off of main 4d85506 judged start-up under mismatch at ss, -40 C only. The figures in this row come from ``signoff sim`` and our own runner on the extracted netlist, and from a sign-off run with the sizes of commit cfa4763. The design note "lvref with the buffered gate" gives the analysis and the attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - N1
+     - At fs, -40 C, 1.0 V, R and C high, 14 of 100 mismatch samples took more than 100 us after a VDD step and 15 after an EN step, seed 12 the slowest at 131.6 us and 133.9 us.
+     - serious
+     - The slow samples carry less core current, mostly through M1's threshold shift and the buffer's offset, and X creeps into the band with a time constant of C_X less M2's drain charge over a conductance that follows the core current. C_X is 7.0 x 7.0 um in place of 8.5 x 8.5 um, and the buffer's tail and its references are four times the area (2.6/4 over 1.0/4), so that no sample starves a folded branch and rings. After extraction the slowest of the 40 samples takes 60.6 us after a VDD step and 62.9 us after an EN step, and 76.5 us over seeds 1 to 100. The cost is at ss, -40 C, where the study's slowest case is within 0.5 us of its 80 us budget on the schematic.
+     - Our rows startup_vdd_mismatch and startup_en_mismatch at ss_cold and fs_cold_1v0, restart_vdd and restart_vdd_long at every corner, and iq_mismatch over 40 samples at sf_hot_low. The study's 40 samples at both cases, its 500 us dip in every case and its supply current over 40 samples. Start-up at all 40 corner crossings.
+
 Corner crossings
 ----------------
 
-``make crossings`` runs the op bench on the extracted lvref at every process corner of the kit, at -40 C and 85 C, at 1.0 V and 1.8 V, with R and C high and low, 40 cases, and both start-up benches wherever VREF, the supply current or the buffer's input headroom lies within 20% of its limit. It runs once and outside CI, and its generated report "lvref corner crossings" names its run. No case missed a limit. The rows below are what the crossings found closest to a limit.
+``make crossings`` runs the op bench and both start-up benches on the extracted lvref at every process corner of the kit, at -40 C and 85 C, at 1.0 V and 1.8 V, with R and C high and low, 40 cases. Start-up runs at every case, because it is the tightest row and no operating-point figure predicts it. The report also names the cases whose VREF, supply current or input headroom lies within 20% of its limit. It runs once and outside CI, and its generated report "lvref corner crossings" names its run, at commit 6b17a86. No case missed a limit, and the slowest start-up was 70.5 us at ss, -40 C, 1.0 V, R and C high. The rows below are what the crossings found closest to a limit.
 
 .. list-table::
    :header-rows: 1
@@ -305,8 +325,8 @@ Corner crossings
      - Finding
      - Covered by
    * - sf, 85 C, 1.8 V, R and C low
-     - The supply current is the highest of the 40 cases and lies within 20% of 500 nA, so both start-up benches ran there and settled well inside 100 us.
-     - The iq row at our corner sf_hot_low of signoff/lvref.toml, and the start-up study's supply-current budget at sf, ff and fs, 85 C, 1.8 V.
+     - The supply current is the highest of the 40 cases, 413 nA, and lies within 20% of 500 nA.
+     - The iq row and our row iq_mismatch at our corner sf_hot_low of signoff/lvref.toml, and the start-up study's supply-current budgets at sf, ff and fs, 85 C, 1.8 V.
    * - fs, -40 C, 1.0 V
      - VREF is the lowest of the 40 cases, about twice its 0.1 V limit.
      - The vref row at our corner fs_cold_1v0.

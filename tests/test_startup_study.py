@@ -280,7 +280,7 @@ def test_parameter_text_round_trip():
         (("[buffer.clamp]", "[buffer.spare]"), "unknown roles"),
         (("[core.m2]\ndevice = \"nfet_01v8_lvt\"\nunits = 4\nfingers = 2", "[core.m2]\ndevice = \"nfet_01v8_lvt\"\nunits = 4\nfingers = 3"), "fingers"),
         (("w = 17.85", "w = 0.82"), "finger width"),
-        (("w = 8.5", "w = 0"), "must be positive"),
+        (("w = 7.0", "w = 0"), "must be positive"),
     ],
 )
 def test_generator_refuses_bad_parameters(tmp_path, change, message):

@@ -17,7 +17,7 @@ make               # builds the views, runs the layout check and the sign-off
 make check-layout  # the guard-ring, dummy and unit-contact check on every built GDS
 make test          # runs the tests, the short comparison and the sign-off, then prints the open items and the comparison
 make characterise  # the pair study, the L-ratio sweep and the equation check, about a minute on eight cores
-make startup-study # the buffered gate's start-up, return ratio, bias, headers and mismatch over fourteen cases, about two minutes on eight cores
+make startup-study # the buffered gate's start-up, return ratio, bias, headers and mismatch over fourteen cases, about three minutes on eight cores
 make crossings     # the op bench and both start-up benches on the extracted lvref at the 40 corner crossings, once and outside CI
 ```
 
@@ -51,7 +51,7 @@ The set-up needs `python3` to be Python 3.11 or 3.12. hdl21 7.0.0 and sky130-hdl
 
 `make characterise` writes the lvref pair study to doc/lvref_study.md and its plot to doc/lvref_tc_lratio.png. It does not touch params/lvref.toml. The study prints the sizes it chose, and we copy them into the parameter file by hand. tests/test_conformance.py fails while M1 and M2 in params/lvref.toml differ from the sizes in the committed study report, and while a deck under benches/lvref differs from the ramp, load, band, sweep, EN level or read time that its rows state. `.venv/bin/python -m characterise.conformance` prints the same findings. `make comparison` prints the conventional against low-voltage table at tt, and `make test` runs it on every CI run without gating on it.
 
-The signed-off lvref is the buffered gate. generators/lvref_buffered.py writes its netlist from params/lvref_buffered.toml, as build/netlist/lvref.spice for the sign-off and as build/netlist/lvref_buffered.spice for the start-up study, and generators/lvref_layout.py lays it out from the four cells in generators/lvref_cells/. `make startup-study` runs the project's benches and its own test tops on the schematic and writes doc/lvref_startup.md. It exits with an error while any budget of the plan is missed, and its run at commit ddb73ab met all 162, including the skewed corners sf and fs at 1.0 V. tests/test_conformance.py also fails while params/lvref_buffered.toml differs from the sizes that the committed report ran. The design note "lvref with the buffered gate" explains the sizes and gives the figures after extraction. The study is not part of `make test`, and its tests in tests/test_startup_study.py run one operating point and one return ratio of the top on every CI run.
+The signed-off lvref is the buffered gate. generators/lvref_buffered.py writes its netlist from params/lvref_buffered.toml, as build/netlist/lvref.spice for the sign-off and as build/netlist/lvref_buffered.spice for the start-up study, and generators/lvref_layout.py lays it out from the four cells in generators/lvref_cells/. `make startup-study` runs the project's benches and its own test tops on the schematic and writes doc/lvref_startup.md. It exits with an error while any budget of the plan is missed, and its run at commit cfa4763 met all 179, including the skewed corners sf and fs at 1.0 V and 40 mismatch samples at ss, -40 C and at fs, -40 C, 1.0 V. tests/test_conformance.py also fails while params/lvref_buffered.toml differs from the sizes that the committed report ran. The design note "lvref with the buffered gate" explains the sizes and gives the figures after extraction. The study is not part of `make test`, and its tests in tests/test_startup_study.py run one operating point and one return ratio of the top on every CI run.
 
 The user page "skylayout primitives" under doc/ shows how to draw a pair, a mirror, a resistor array, a capacitor array and a ring, and describes the layout check, the test instances and their figures.
 

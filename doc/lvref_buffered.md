@@ -8,9 +8,9 @@ generators/lvref_buffered.py writes five cells from params/lvref_buffered.toml, 
 
 | Cell | Contents |
 |---|---|
-| lvref_core | M1 as six native nfet_03v3_nvt units of 1.2/0.5 um in series, gate on VSS. M2 as four nfet_01v8_lvt units of 17.85/4.0 um, each two fingers with one shared drain, gate on VREF. A cap_mim_m3_1 of 8.5 x 8.5 um (about 150 fF) from X to VSS. |
-| lvref_buffer | native input pair of two 16/0.9 units a side, tail nfet_01v8 1.4/2, pfet_01v8_lvt sources 16/4 and cascodes 4/1, nfet_01v8 mirror 4/8 with a native cascode on its diode side, clamps on the tail and the mirror gate |
-| lvref_bias | an nfet_01v8_lvt sense device whose Vgs sits across one res_xhigh_po_0p35 of 950 um (about 7.0 Mohm), a native follower, pfet_01v8_lvt mirrors, the tail and cascode bias lines, the kick (pfet_01v8_lvt 1/1) and its capacitor, clamps on every bias line |
+| lvref_core | M1 as six native nfet_03v3_nvt units of 1.2/0.5 um in series, gate on VSS. M2 as four nfet_01v8_lvt units of 17.85/4.0 um, each two fingers with one shared drain, gate on VREF. A cap_mim_m3_1 of 7.0 x 7.0 um from X to VSS. |
+| lvref_buffer | native input pair of two 16/0.9 units a side, tail nfet_01v8 2.6/4, pfet_01v8_lvt sources 16/4 and cascodes 4/1, nfet_01v8 mirror 4/8 with a native cascode on its diode side, clamps on the tail and the mirror gate |
+| lvref_bias | an nfet_01v8_lvt sense device whose Vgs sits across one res_xhigh_po_0p35 of 950 um (about 7.0 Mohm), a native follower, pfet_01v8_lvt mirrors, the tail and cascode bias lines from nfet_01v8 references of 1.0/4, the kick (pfet_01v8_lvt 1/1) and its capacitor, clamps on every bias line |
 | lvref_powerdown | the enable inverter, the core's header of one pfet_01v8 unit of 5/0.5, a header of sixteen such units for the buffer and bias rail VDDA, pull-downs on VDDA, VREF and X |
 | lvref_buffered | the schematic top, ports VDD, VSS, EN and VREF as in lvref |
 
@@ -24,33 +24,35 @@ The buffer then slews VREF up behind X. At DC the core's current balance is the 
 
 ## Budgets as met
 
-Every figure in this section and the next comes from `make startup-study` at commit ddb73ab, whose generated report "lvref start-up study" beside this note holds every case. All 162 of its budgets are met.
+Every figure in this section and the next comes from `make startup-study` at commit cfa4763, whose generated report "lvref start-up study" beside this note holds every case. All 179 of its budgets are met.
 
 | Budget | Target | Figure | Met |
 |---|---|---|---|
-| start-up, VDD and EN steps, EN pulse and VDD dip, in all fourteen cases | at most 80 us | slowest 64.1 us, after an EN pulse at ss, -40 C, 1.0 V, R and C high | yes |
-| slowest of 40 mismatch samples, ss, -40 C, 1.2 V | at most 80 us | 76.6 us (VDD step), 76.8 us (EN step) | yes |
-| supply current at sf, ff and fs, 85 C, 1.8 V, R low | at most 450 nA | 415 nA at sf, and 438 nA with the resistor's coefficient applied by hand | yes |
-| phase margin wherever the return ratio crosses one, in twelve cases | at least 60 degrees | least 133 degrees, at sf, -40 C, 1.0 V, R and C low | yes |
-| sigma/mean of VREF, 40 samples, ss, -40 C | at most 1.6% | 1.51% | yes |
-| buffer input drain-source voltage, every case at 1.0 V | at least 4 UT | least 9.7 UT, at sf, 85 C | yes |
-| VREF at 1.0 V against its value at 1.8 V, every case at 1.0 V | within 5% | at most 0.35% | yes |
-| EN-low rows at every case at 1.0 V and at every process at 85 C, 1.8 V | 10 mV and 10 nA | at most 0.0088 mV and 0.036 nA | yes |
-| header units over the units the worst case needs | at least 1 | 2.17 for the core's header, 1.27 for VDDA's | yes |
+| start-up, VDD and EN steps, EN pulse, 5 us and 500 us VDD dips, in all fourteen cases | at most 80 us | slowest 79.6 us, after an EN pulse at ss, -40 C, 1.0 V, R and C high | yes |
+| slowest of 40 mismatch samples, ss, -40 C, 1.2 V | at most 80 us | 79.5 us after a VDD step and after an EN step | yes |
+| slowest of 40 mismatch samples, fs, -40 C, 1.0 V, R and C high | at most 80 us | 72.8 us (VDD step), 74.2 us (EN step) | yes |
+| supply current at sf, ff and fs, 85 C, 1.8 V, R low | at most 450 nA | 412 nA at sf, and 435 nA with the resistor's coefficient applied by hand | yes |
+| supply current, greatest of 40 mismatch samples at sf, 85 C, 1.8 V, R low, with the coefficient's share at the nominal run added | at most 500 nA, our row iq_mismatch | 461 nA | yes |
+| phase margin wherever the return ratio crosses one, in twelve cases | at least 60 degrees | least 123 degrees, at sf, -40 C, 1.0 V, R and C low | yes |
+| sigma/mean of VREF, 40 samples, ss, -40 C | at most 1.6% | 1.49% | yes |
+| buffer input drain-source voltage, every case at 1.0 V | at least 4 UT | least 9.8 UT, at sf, 85 C | yes |
+| VREF at 1.0 V against its value at 1.8 V, every case at 1.0 V | within 5% | at most 0.37% | yes |
+| EN-low rows at every case at 1.0 V and at every process at 85 C, 1.8 V | 10 mV and 10 nA | at most 0.012 mV and 0.036 nA | yes |
+| header units over the units the worst case needs | at least 1 | 2.17 for the core's header, 1.26 for VDDA's | yes |
 
 The fourteen start-up cases are tt, ss_cold and ff_hot at their locked supplies, ss at -40 C with R and C low at 1.2 V and with R and C high and low at 1.0 V, and sf and fs at -40 C and 85 C at 1.0 V, each with R and C high and low. The VDD dip case times a recovery, not a start. With VDD at 0 V the inverter cannot drive the pull-down, so VREF stays on its 2 pF near its value. A review helper's runs at an earlier commit with dips of 50 us, 500 us and 5 ms at ss, -40 C, 1.0 V and at tt recovered to within 0.2% 100 us after VDD returned.
 
 | Row at schematic level | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| VREF | 0.2198 V | 0.2078 V | 0.2304 V | at least 0.1 V |
-| supply current, greatest of -40, 27 and 85 C | 221 nA | 176 nA | 359 nA | at most 500 nA |
-| box TC | 29.0 ppm/C | 28.0 ppm/C | 33.3 ppm/C | at most 150 ppm/C |
-| line regulation | 0.54 mV/V | 0.32 mV/V | 0.88 mV/V | at most 15 mV/V |
-| minimum VDD, the supply bench's first crossing | 0.533 V | 0.534 V | 0.478 V | at most 1.0 V |
-| vmin_band, within 5% from there up | 0.707 V | 0.785 V | 0.704 V | our row, 1.0 V |
+| VREF | 0.2198 V | 0.2079 V | 0.2303 V | at least 0.1 V |
+| supply current, greatest of -40, 27 and 85 C | 219 nA | 177 nA | 357 nA | at most 500 nA |
+| box TC | 27.6 ppm/C | 29.6 ppm/C | 31.7 ppm/C | at most 150 ppm/C |
+| line regulation | 0.56 mV/V | 0.33 mV/V | 0.90 mV/V | at most 15 mV/V |
+| minimum VDD, the supply bench's first crossing | 0.533 V | 0.537 V | 0.478 V | at most 1.0 V |
+| vmin_band, within 5% from there up | 0.707 V | 0.774 V | 0.704 V | our row, 1.0 V |
 | supply current with EN low, greatest of -40, 27 and 85 C | 0.032 nA | 0.028 nA | 0.034 nA | stretch leakage row, 1 nA |
 | supply current with EN low, settled after the block was on | 0.0026 nA | 0.00003 nA | 0.034 nA | our disable row, 10 nA |
-| VREF 10 us after EN falls | 0.0019 mV | 0.0003 mV | 0.0003 mV | our disable row, 10 mV |
+| VREF 10 us after EN falls | 0.0020 mV | 0.0003 mV | 0.0001 mV | our disable row, 10 mV |
 
 ## The bias law
 
@@ -63,7 +65,7 @@ ngspice reads the xhigh_po body at one value over temperature, because the kit w
 
 ## The core node and M2's drain charge
 
-The plan's rule of at least 1.2 pA/fF assumed that C_X is mostly M2's drain junction. In the kit's models M2's drain charge also follows its gate. With M2's gate on VREF, the buffer moves the gate with X, and the charge that M2's drain takes from X then acts as a negative capacitance of about the transcapacitance cdg. At the chosen sizes cdg is 92 fF at ss, -40 C. A plain first-order analysis shows that the loop is stable only while C_X + g_X/w_b exceeds cdg, where g_X is the conductance at X and w_b the buffer's bandwidth. The capacitor on X is there to hold that margin, and with it the current over C_X is 0.52 pA/fF at ss_cold. The plan's rule of 1.2 pA/fF is therefore no longer a budget. The study prints the figure, and start-up and phase margin are budgeted directly.
+The plan's rule of at least 1.2 pA/fF assumed that C_X is mostly M2's drain junction. In the kit's models M2's drain charge also follows its gate. With M2's gate on VREF, the buffer moves the gate with X, and the charge that M2's drain takes from X then acts as a negative capacitance of about the transcapacitance cdg. At the chosen sizes cdg is 92 fF at ss, -40 C. A plain first-order analysis shows that the loop is stable only while C_X + g_X/w_b exceeds cdg, where g_X is the conductance at X and w_b the buffer's bandwidth. The capacitor on X is there to hold that margin, and with it the current over C_X is 0.72 pA/fF at ss_cold. The plan's rule of 1.2 pA/fF is therefore no longer a budget. The study prints the figure, and start-up and phase margin are budgeted directly.
 
 We made three attempts at meeting the rule before it was dropped. They ran on exploratory netlists written by hand, outside the repository and not committed, with the same kit models and an ngspice runner of the project.
 
@@ -77,10 +79,10 @@ Widening both devices does not help, because the current, the junction and cdg a
 
 | Corner | sigma/mean, 40 samples | core share | buffer share | shares in quadrature |
 |---|---|---|---|---|
-| ss_cold | 1.51% | 1.34% | 0.79% | 1.56% |
-| tt | 1.41% | 1.24% | 0.76% | 1.46% |
+| ss_cold | 1.49% | 1.34% | 0.75% | 1.53% |
+| tt | 1.39% | 1.24% | 0.71% | 1.43% |
 
-The core share comes from 40 samples of lvref_core alone with M2 as a diode, and the buffer share from 40 samples of the buffer's offset with its input held at VREF, divided by 1 + T and by VREF. The buffer share grew from 0.59% to 0.79% when the tail went from 1.8/2 to 1.4/2, because the sources' mismatch then weighs more against the input pair's smaller current. The estimate from 40 samples moves by about 11%, so the 1.6% budget is met with little margin, and the specification's row is 2%.
+The core share comes from 40 samples of lvref_core alone with M2 as a diode, and the buffer share from 40 samples of the buffer's offset with its input held at VREF, divided by 1 + T and by VREF. The buffer share grew from 0.59% to 0.79% when the tail went from 1.8/2 to 1.4/2, because the sources' mismatch then weighs more against the input pair's smaller current, and it is 0.75% with the tail of 2.6/4. The estimate from 40 samples moves by about 11%, so the 1.6% budget is met with little margin, and the specification's row is 2%.
 
 ## Power-down and low supply
 
@@ -119,39 +121,109 @@ With the headers mended, fs at -40 C and 1.0 V still took 97 us, and the supply 
 2. C_X of 8.5 um. The slowest case fell to 56 us and every margin stayed above 120 degrees, but the supply was unchanged. Buffer sources of 12/4 in place of 16/4 took the supply to 441 nA but fs, -40 C to 205 us, because the output then had too little current to slew with. 900 um of resistor gave 447 nA and 63 us, too close to the budget.
 3. 950 um of resistor gave 437 nA. C_X of 9.5 um then met every nominal case within 52 us and the 40 samples within 63 us. Drawing the headers as units added devices to the netlist, which changed what each seed draws, and the next 40 samples held one start-up of 350 us. In that sample the fold node sat on the tail and VREF slewed at about 3 mV/us. We read this as the tail current exceeding that side's source current, with the other input device taking the rest of the tail current from the output. A tail of 1.4/2 holds the tail at 0.7 of the sources' current. It slowed the nominal start-up at fs, -40 C to 86 us, and larger tail devices of 7.2/8 over 2/8 for better matching slowed the bias lines instead (124 us in a sample). A kick of 1/1 with C_X of 9 um gave the present figures, 71.4 us for the slowest nominal case and 73.4 us for the slowest sample, against 67.6 us and 76.7 us with the old kick.
 
-The settling time in the 1% band moves by tens of microseconds between neighbouring sizes of C_X, because the first overshoot of X may or may not end inside the band. C_X of 8.5 um gave a slowest nominal case of 64 us and a slowest sample of 77 us, and 9.5 um gave 88 us at fs, -40 C. We chose 9 um for the larger of the two smallest margins, 6.6 us on the samples. After extraction we took it to 8.5 um (see Figures after extraction), and the study's figures above are those of 8.5 um.
+The settling time in the 1% band moves by tens of microseconds between neighbouring sizes of C_X, because the first overshoot of X may or may not end inside the band. C_X of 8.5 um gave a slowest nominal case of 64 us and a slowest sample of 77 us, and 9.5 um gave 88 us at fs, -40 C. We chose 9 um for the larger of the two smallest margins, 6.6 us on the samples. After extraction we took it to 8.5 um, and the start-up under mismatch took it to 7.0 um (see Start-up under mismatch at fs, -40 C, 1.0 V).
+
+## Start-up under mismatch at fs, -40 C, 1.0 V
+
+The slowest nominal corner of the extracted block was fs, -40 C, 1.0 V, R and C high, at 80.3 us after a VDD step. Over the 100 samples of `signoff sim signoff/lvref.toml startup_vdd --corner fs_cold_1v0 --samples 100` on the extracted netlist of main 4d85506, the settling time ran from 23.3 us to 131.6 us, with a median of about 81 us, and 14 samples took more than 100 us. The sign-off judged start-up under mismatch at ss, -40 C only, so none of this showed.
+
+### What makes a slow sample slow
+
+We ran the same 100 seeds through an operating point on the same netlist with our own ngspice runner, which draws the same mismatch for the same seed (seed 12 gives VREF of 0.195045 V in both). The run read every active device's threshold, the core current, the buffer's branch currents and its offset, VREF less X. It was an exploratory run with scripts under build/, which are not committed. The table gives the correlation of each figure with the settling time over the 100 samples.
+
+| Figure | Correlation with the settling time |
+|---|---|
+| core current | -0.83 |
+| VREF | -0.84 |
+| M1's threshold shift, mean of its six units | +0.66 |
+| buffer offset, VREF less X | -0.37 |
+| buffer tail current | -0.39 |
+| threshold shift of the tail's reference, 0.5/2 | -0.36 |
+| bias current | -0.15 |
+| M2's threshold shift, mean of its eight fingers | -0.02 |
+
+| Seed | Settling time, VDD step | Core current | M1's mean threshold shift | Buffer offset | Tail current |
+|---|---|---|---|---|---|
+| nominal | 80.3 us | 76.8 pA | 0 | +0.21 mV | 51.4 nA |
+| 12 | 131.6 us | 55.7 pA | +5.1 mV | -6.35 mV | 56.8 nA |
+| 100 | 123.9 us | 58.5 pA | +8.2 mV | -1.46 mV | 54.0 nA |
+| 92 | 121.7 us | 59.2 pA | +8.8 mV | -2.44 mV | 49.3 nA |
+| 91 | 23.3 us | 95.2 pA | -12.3 mV | +3.29 mV | 57.5 nA |
+| 5 | 24.8 us | 102.4 pA | -13.0 mV | +1.08 mV | 53.7 nA |
+
+The core current sets the time. Each of M1's 1.2/0.5 units has a threshold sigma of about 12 mV, and the stack's mean about 5 mV, which in weak inversion at -40 C moves the core current by about a fifth. The buffer's offset adds to it, because M2's gate sits at X plus the offset, and a negative offset lowers the current at which the core balances. M2's eight fingers are large and move by 0.35 mV. The bias and the kick hardly matter.
+
+The waveforms show how. While VREF slews up behind X, M2 is nearly off and M1 charges X alone. In a slow sample VREF catches up about 17 us after the step, with X about 15% below its final value (0.17 V against 0.20 V for seed 12). From there X creeps into the 1% band with a time constant of C_X less M2's drain charge over the conductance at X, and that conductance is about (1 + T) gms1, which scales with the core current. Seed 12 took 114 us to creep from there, against about 63 us at the nominal draw. In a fast sample the core charges X faster than VREF slews, X runs past its final value while M2's gate lags, and it comes back into the band from above within 25 us. Over the 100 samples the settling time follows one over the core current with a correlation of 0.84.
+
+A second mechanism appeared once C_X was made smaller. With C_X of 7.0 um and the old tail, seed 13 took 99.5 us. Its tail drew 78.4 nA against sources of 46.5 nA and 45.0 nA, so each folded branch carried about 6.5 nA, VREF slewed at about 5 mV/us, and X overshot to 0.25 V before the loop caught it. The tail's reference was an nfet_01v8 of 0.5/2 with a threshold sigma of 5.5 mV, about a fifth of the tail current at -40 C. The same overshoot sets a floor on C_X at ss, -40 C, 1.2 V, where X reaches its value within 5 us and then runs ahead of VREF's slew. The small-signal phase margin does not show it. With the old tail it moved only from 132.6 to 124.1 degrees as C_X went from 8.5 um to 6.0 um.
+
+### The change
+
+| Part | Before | After | Why |
+|---|---|---|---|
+| capacitor on X | 8.5 x 8.5 um | 7.0 x 7.0 um | the creep's time constant follows C_X less M2's drain charge. The study's node capacitance at ss, -40 C fell from 241 fF to 187 fF, with M2's cdg at 92 fF |
+| buffer tail | nfet_01v8 1.4/2 | 2.6/4 | four times the area halves its threshold sigma, and at 4 um it follows its reference alike at every corner |
+| the tail's reference and the cascode sink in the bias | nfet_01v8 0.5/2 | 1.0/4 | the same ratio at four times the area, so PCASCODE's current does not move |
+
+The tail now draws 1.07, 1.08 and 1.13 times one source's current at tt, ss, -40 C and fs, -40 C, 1.0 V, where the old one drew 0.91, 0.90 and 1.12 times (nominal runs on the edited netlist). None of the changes moves the supply current at sf, 85 C, 1.8 V, R low by more than 3 nA (415.8 nA before, 413.0 nA with the new tail), because the tail's current comes out of the sources' current. We built no start-up assist. The sizes alone meet the rows, and an assist would add a device that must turn itself off at every corner and after every dip.
+
+### Attempts
+
+Each attempt ran on the extracted netlist of main 4d85506 with the capacitor's and the tail devices' lines edited in place, so that each seed draws the mismatch of the sign-off. The start-up bench ran with seeds 1 to 100 at fs, -40 C, 1.0 V, R and C high unless the table says 40, and the phase margin is the least of the study's twelve loop cases on the schematic with the same sizes. These were exploratory runs with scripts under build/, which are not committed. The supply current at sf, 85 C, 1.8 V is given once above, since no attempt moved it.
+
+| Attempt | Slowest sample, fs, -40 C, 1.0 V | Slowest sample, ss, -40 C, 1.2 V | Least phase margin | Outcome |
+|---|---|---|---|---|
+| 1. C_X 7.0 um, old tail | 99.5 us of seeds 1 to 40, 100.1 us of 41 to 100 | 93.0 us of 40 | 132.9 degrees | the creep is faster (median 47 us), but samples with a starved folded branch ring |
+| 2. C_X 6.0 um, old tail | 112.5 us of 40 | | 124.1 degrees | more ringing |
+| 3. C_X 7.5 um and 8.0 um, old tail | 90.7 us and 112.2 us of 40 | | 132.9 and 132.7 degrees | the low-current samples still creep |
+| 4. tail 2.8/4 over references of 1.0/4, C_X 7.5 um | 86.3 us | 78.3 us of 40 | 120.9 degrees | the ringing samples are gone, seed 12 still creeps |
+| 5. as 4, C_X 7.0 um | 66.1 us | 78.1 us | 120.4 degrees | meets both |
+| 6. as 4, C_X 6.5 um | 78.3 us | | | ringing returns |
+| 7. as 5, tails of 2.4/4 and 3.2/4 | 69.7 us and 128.0 us | 80.4 us and 99.5 us of 40 | 126.2 and 113.1 degrees | a tail well above the sources' current starves the slew again |
+| 8. as 5, kick 2/1 | 67.2 us | 77.5 us of 40 | 120.4 degrees | no gain |
+| 9. tail 2.6/4, C_X 7.0 um | 66.8 us | 76.9 us | 123.4 degrees | chosen |
+| 10. as 9, C_X 7.5 um, laid out and extracted | 89.0 us (VDD step) and 94.6 us (EN step) of 40 | 70.9 us of 40 | 123.5 degrees | faster at ss, but seed 14 creeps at fs |
+
+Attempt 10 ran on its own layout, whose seeds draw other values than those of main 4d85506. On the schematic it looked the better choice (slowest sample 72.6 us at ss, -40 C and 69.1 us at fs, -40 C, against 79.5 us and 72.8 us for attempt 9), because the schematic lacks the wiring capacitance of X. We sign off on the extracted netlist, so attempt 9 stands.
+
+### What it costs
+
+The smaller C_X speeds up fs at -40 C and slows ss at -40 C, where the overshoot during VREF's slew now sets the time. After extraction the nominal start-up at ss_cold went from 56.8 us to 66.9 us. In the study, on the schematic, the slowest nominal case is 79.6 us at ss, -40 C, 1.0 V and the slowest sample at ss, -40 C is 79.5 us, both within 0.5 us of the 80 us budget. The specification's row is 100 us, and after extraction these cases take 70.5 us and 71.8 us.
 
 ## Layout
 
-generators/lvref_layout.py draws the four cells, each in a Magic cell of the schematic's name, and places them in two rows around one routing channel. The buffer and the bias sit above the channel, the power-down cell and the core below it. Every signal port of a cell leaves on the cell's edge that faces the channel as a metal3 stub, and each net has one metal2 track across the channel. The placement moves the right-hand cells sideways until no two stubs come closer than 1.5 um. A substrate ring surrounds the block and is tied to each cell's outer ring on metal1. VDD, EN and VREF leave at the block's left edge on metal2 and VSS on the ring. The block is 150.1 x 154.9 um.
+generators/lvref_layout.py draws the four cells, each in a Magic cell of the schematic's name, and places them in two rows around one routing channel. The buffer and the bias sit above the channel, the power-down cell and the core below it. Every signal port of a cell leaves on the cell's edge that faces the channel as a metal3 stub, and each net has one metal2 track across the channel. The placement moves the right-hand cells sideways until no two stubs come closer than 1.5 um. A substrate ring surrounds the block and is tied to each cell's outer ring on metal1. VDD, EN and VREF leave at the block's left edge on metal2 and VSS on the ring. The block is 145.6 x 154.9 um.
 
 | Cell | Drawn with | Size |
 |---|---|---|
-| lvref_core | M1 and M2 as one place_rows array of two rows, three M1 units between two M2 units in each, with end dummies and dummy rows, and CX from the single-capacitor primitive | 87.4 x 48.4 um |
+| lvref_core | M1 and M2 as one place_rows array of two rows, three M1 units between two M2 units in each, with end dummies and dummy rows, and CX from the single-capacitor primitive | 82.9 x 48.4 um |
 | lvref_buffer | the input pair, the sources, the cascodes and the mirror as four place_rows arrays, each in its own ring, and the tail, the clamps and the native cascode as singles | 67.2 x 92.6 um |
 | lvref_bias | the p devices in one n-well ring, the n devices as singles, the resistor as a serpentine of 38 bars of 25 um and CKICK from the single-capacitor primitive | 71.2 x 72.3 um |
 | lvref_powerdown | the inverter, the core's header and sixteen VDDA header units as singles in one n-well ring, and the three pull-downs | 24.7 x 22.6 um |
 
 ## Figures after extraction
 
-These come from the sign-off in `.ci/run` on a clean clone of commit 2610f6c, on the extracted layout with its wiring capacitance. The sign-off ran every binding row at the three locked corners and at seven corners of our own (ss at -40 C, 1.2 V, R and C low, ss at -40 C, 1.0 V, sf and fs at -40 C and 85 C at 1.0 V, and sf at 85 C, 1.8 V, R and C low), and its last line was SIGNOFF PASS lvref.
+These come from `signoff run signoff/lvref.toml` in the work tree with the sizes of commit cfa4763, on the extracted layout with its wiring capacitance, before the pending rows it named were dropped. The sign-off ran every binding row at the three locked corners and at seven corners of our own (ss at -40 C, 1.2 V, R and C low, ss at -40 C, 1.0 V, sf and fs at -40 C and 85 C at 1.0 V, and sf at 85 C, 1.8 V, R and C low). Every row and all four faults passed.
 
 | Row | tt | ss_cold | ff_hot | Worst of all ten corners | Limit |
 |---|---|---|---|---|---|
-| VREF | 0.2198 V | 0.2079 V | 0.2304 V | 0.2026 V at fs, -40 C, 1.0 V | at least 0.1 V |
-| supply current, greatest of -40, 27 and 85 C | 221 nA | 176 nA | 360 nA | 416 nA at sf, 85 C, 1.8 V, R low | at most 500 nA |
-| box TC | 29.0 ppm/C | 27.7 ppm/C | 33.3 ppm/C | 69.3 ppm/C at sf, 1.0 V | at most 150 ppm/C |
-| line regulation | 0.54 mV/V | 0.32 mV/V | 0.88 mV/V | 0.88 mV/V at ff_hot | at most 15 mV/V |
-| minimum VDD, first crossing | 0.533 V | 0.534 V | 0.477 V | 0.850 V at sf, -40 C, 1.0 V | at most 1.0 V |
-| vmin_band | 0.707 V | 0.785 V | 0.703 V | 0.850 V at sf, -40 C, 1.0 V | our row, 1.0 V |
-| start-up after a VDD step | 22.2 us | 56.8 us | 14.7 us | 80.3 us at fs, -40 C, 1.0 V | at most 100 us |
-| start-up after an EN step | 15.8 us | 56.9 us | 11.7 us | 82.0 us at fs, -40 C, 1.0 V | at most 100 us |
-| restart after a 5 us EN-low pulse | 22.1 us | 56.9 us | 15.0 us | 83.4 us at fs, -40 C, 1.0 V | our row, 100 us |
-| slowest of 40 mismatch samples, VDD and EN steps | | 72.7 us, 72.8 us | | | our rows, 100 us |
-| VREF 10 us after EN falls | 0.0003 mV | 0.0003 mV | 0.0014 mV | 0.0094 mV at sf, -40 C, 1.0 V | our row, 10 mV |
+| VREF | 0.2198 V | 0.2079 V | 0.2303 V | 0.2026 V at fs, -40 C, 1.0 V | at least 0.1 V |
+| supply current, greatest of -40, 27 and 85 C | 219 nA | 177 nA | 358 nA | 413 nA at sf, 85 C, 1.8 V, R low | at most 500 nA |
+| box TC | 27.6 ppm/C | 29.4 ppm/C | 31.7 ppm/C | 70.9 ppm/C at sf, -40 C, 1.0 V | at most 150 ppm/C |
+| line regulation | 0.56 mV/V | 0.33 mV/V | 0.90 mV/V | 0.90 mV/V at sf, 85 C, 1.0 V | at most 15 mV/V |
+| minimum VDD, first crossing | 0.533 V | 0.538 V | 0.477 V | 0.850 V at sf, -40 C, 1.0 V | at most 1.0 V |
+| vmin_band | 0.706 V | 0.773 V | 0.703 V | 0.850 V at sf, -40 C, 1.0 V | our row, 1.0 V |
+| start-up after a VDD step | 22.9 us | 66.9 us | 19.7 us | 70.5 us at ss, -40 C, 1.0 V | at most 100 us |
+| start-up after an EN step | 17.4 us | 66.7 us | 15.2 us | 70.4 us at ss, -40 C, 1.0 V | at most 100 us |
+| restart after a 5 us EN-low pulse | 22.6 us | 66.7 us | 19.5 us | 70.5 us at ss, -40 C, 1.0 V | our row, 100 us |
+| restart after a 5 us VDD dip | 5.2 us | 27.3 us | 3.7 us | 36.6 us at ss, -40 C, 1.2 V, R and C low | our row, 100 us |
+| restart after a 500 us VDD dip | 7.3 us | 39.7 us | 19.6 us | 71.5 us at fs, -40 C, 1.0 V | our row, 100 us |
+| slowest of 40 mismatch samples, VDD and EN steps | | 71.8 us, 71.5 us | | 60.6 us and 62.9 us at fs, -40 C, 1.0 V | our rows, 100 us |
+| supply current, greatest of 40 mismatch samples | | | | 442.7 nA at sf, 85 C, 1.8 V, R low | our row, 500 nA |
+| VREF 10 us after EN falls | 0.0002 mV | 0.0004 mV | 0.0013 mV | 0.013 mV at ss, -40 C, 1.0 V | our row, 10 mV |
 | supply current with EN low, settled | 0.0026 nA | 0.00003 nA | 0.035 nA | 0.036 nA at sf, 85 C, 1.8 V | our row, 10 nA |
 
-Sigma/mean of VREF over 40 samples at tt is 1.24%, against 2%. The schematic study's figures at the locked corners agree with these within 0.1 mV for VREF and within 0.5 ppm/C for TC. Start-up is slower after extraction, most at fs, -40 C, where the schematic took 50 us or less after a VDD step with C_X of 8.5 um. The wiring of X across the channel adds capacitance to the core node, whose last creep into the band sets that case. An earlier sign-off run with C_X of 9 um, the value before extraction, gave 97.6 us, 98.7 us and 99.7 us there, so we took C_X down to 8.5 um, which the schematic study also meets with its slowest case at 64.1 us.
+Sigma/mean of VREF over 40 samples at tt is 1.16%, against 2%. Seeds 1 to 100 at fs, -40 C, 1.0 V on the same extracted netlist, run with our own runner, took at most 74.2 us after a VDD step and 76.5 us after an EN step (seed 56). The schematic study's figures at the locked corners agree with these within 0.1 mV for VREF and within 0.2 ppm/C for TC. Start-up is faster after extraction at ss, -40 C and slower at fs, -40 C, because the wiring of X across the channel adds capacitance to the core node (see Start-up under mismatch at fs, -40 C, 1.0 V).
 
 The VREF pull-down turned out to be redundant. With it cut from VREF, VREF still fell below 10 mV within 10 us of EN falling at all three locked corners, because the clamped tail lets the buffer's input pair and its cascode drain VREF. The planted fault pulldown_removed therefore cuts both the pull-down and the tail clamp, and `signoff sim signoff/lvref.toml disable` on a patched copy then read 57 mV to 185 mV at the three locked corners.
 
@@ -172,7 +244,7 @@ The extracted netlist holds the bias resistor as its 38 bars of 25 um, with the 
 |---|---|---|---|---|
 | tt | 39.54 nA | 39.54 nA | 1.146 | 1.148 |
 | ss_cold | 46.64 nA | 46.64 nA | 1.066 | 1.067 |
-| ff_hot | 41.09 nA | 41.09 nA | 1.291 | 1.294 |
+| ff_hot | 41.09 nA | 41.09 nA | 1.292 | 1.294 |
 
 The hand bias current is V(SENSE) over the resistor's length times the sheet resistance of its corner over its effective width, as the card defines them, without its heads. The hand return ratio takes gm2 and gds2 of the four M2 units and gms1 of M1's stack, solved unit by unit from each unit's gm, gmbs and gds at the operating point. Tian's method reads the buffer's gain as well, which is 0.998, so the two agree to 0.1%. tests/test_startup_study.py repeats both at tt on every CI run, within 5% for the bias and as a range for the return ratio.
 
@@ -187,7 +259,8 @@ The hand bias current is V(SENSE) over the resistor's length times the sheet res
 | K6, the core current over C_X | The core node and M2's drain charge | printed by the study, not budgeted |
 | L2, the supply current at sf, 85 C, 1.8 V | fs at -40 C and the supply current | the supply-current budgets at sf, ff and fs, 85 C, 1.8 V, R low, with and without the coefficient |
 | L3, the header rule | Headers | the header table and the EN-low budgets at every process, 85 C |
+| N1, start-up under mismatch at fs, -40 C, 1.0 V | Start-up under mismatch at fs, -40 C, 1.0 V | our rows startup_vdd_mismatch and startup_en_mismatch at ss_cold and fs_cold_1v0, and the study's 40 samples at both cases |
 
 ## Open items
 
-The corner crossings and the comparison of matched units' contacts stay open in signoff/pending for the next issue. The start-up margin at fs, -40 C, 1.0 V is the smallest of the block, about 17 us after extraction.
+No row of lvref stays open. The thinnest margins are the study's start-up at ss, -40 C on the schematic, within 0.5 us of its 80 us budget, and the supply current's greatest sample after extraction, 442.7 nA of the 500 nA row.
