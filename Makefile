@@ -3,20 +3,21 @@ PYTHON ?= .venv/bin/python
 HDL21_PYTHON ?= .venv-hdl21/bin/python
 export PYTHONPATH := $(CURDIR)
 
-LAYOUT_SOURCES := $(wildcard skylayout/*.py) $(wildcard generators/lvref_cells/*.py) generators/lvref_layout.py params/lvref_buffered.toml
-NETLIST_SOURCES := skylayout/params.py generators/lvref_netlist.py generators/lvref_buffered.py params/lvref_buffered.toml
-BUFFERED_SOURCES := skylayout/params.py generators/lvref_buffered.py params/lvref_buffered.toml
-PRIMITIVES := pair_interdigitated pair_centroid pair_pfet mirror res_array mim_array
+LAYOUT_SOURCES := $(wildcard skylayout/*.py) $(wildcard generators/lvref_cells/*.py) generators/lvref_parameters.py generators/lvref_layout.py params/lvref_buffered.toml
+NETLIST_SOURCES := skylayout/params.py generators/lvref_parameters.py generators/lvref_netlist.py generators/lvref_buffered.py params/lvref_buffered.toml
+BUFFERED_SOURCES := skylayout/params.py generators/lvref_parameters.py generators/lvref_netlist.py generators/lvref_buffered.py params/lvref_buffered.toml
+PRIMITIVES := pair_interdigitated pair_centroid pair_pfet mirror res_array mim_array pair_three mirror_three res_three
 PRIMITIVE_LAYOUT_SOURCES := $(wildcard skylayout/*.py) generators/primitives_layout.py params/primitives.toml
-PRIMITIVE_NETLIST_SOURCES := skylayout/params.py generators/lvref_netlist.py generators/primitives_netlist.py params/primitives.toml
-LAYOUTS := build/gds/lvref.gds $(PRIMITIVES:%=build/gds/%.gds)
+PRIMITIVE_NETLIST_SOURCES := skylayout/params.py generators/lvref_parameters.py generators/lvref_netlist.py generators/primitives_netlist.py params/primitives.toml
+EXAMPLE := tail_pair
+LAYOUTS := build/gds/lvref.gds $(PRIMITIVES:%=build/gds/%.gds) build/gds/$(EXAMPLE).gds
 
 .PHONY: all views check-layout characterise comparison startup-study crossings signoff test pending clean
 
 all: signoff
 
 views: build/netlist/lvref.spice build/netlist/lvref_buffered.spice build/gds/lvref.gds build/lef/lvref.lef \
-	$(PRIMITIVES:%=build/netlist/%.spice) $(PRIMITIVES:%=build/gds/%.gds)
+	$(PRIMITIVES:%=build/netlist/%.spice) $(PRIMITIVES:%=build/gds/%.gds) build/gds/$(EXAMPLE).gds
 
 # lvref is the buffered gate, written by the same generator as its schematic top
 build/netlist/lvref.spice: $(NETLIST_SOURCES)
@@ -35,6 +36,10 @@ $(PRIMITIVES:%=build/netlist/%.spice): build/netlist/%.spice: $(PRIMITIVE_NETLIS
 
 $(PRIMITIVES:%=build/gds/%.gds): build/gds/%.gds: $(PRIMITIVE_LAYOUT_SOURCES)
 	$(PYTHON) generators/primitives_layout.py params/primitives.toml $* $@
+
+# worked example of the user page, a cell of two primitives with a hand-written netlist beside its script
+build/gds/$(EXAMPLE).gds: $(wildcard skylayout/*.py) examples/$(EXAMPLE)/$(EXAMPLE).py
+	$(PYTHON) examples/$(EXAMPLE)/$(EXAMPLE).py $@
 
 # guard rings and dummies of every built layout
 check-layout: $(LAYOUTS)

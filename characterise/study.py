@@ -11,7 +11,8 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from characterise import equations, ngspice
-from skylayout.params import Device, read_reference
+from generators.lvref_parameters import read_reference
+from skylayout.params import Device
 
 ROOT = Path(__file__).resolve().parents[1]
 HDL21_PYTHON = os.environ.get("HDL21_PYTHON", str(ROOT / ".venv-hdl21" / "bin" / "python"))

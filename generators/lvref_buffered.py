@@ -8,7 +8,8 @@ import hdl21 as h
 import sky130_hdl21 as sky130
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from skylayout.params import ParameterError, read_buffered as read_parameters  # noqa: E402
+from generators.lvref_parameters import read_buffered as read_parameters  # noqa: E402
+from skylayout.params import ParameterError  # noqa: E402
 from lvref_netlist import MODULES as TRANSISTORS  # noqa: E402
 
 def transistor(part):

@@ -5,9 +5,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from generators.lvref_parameters import read_buffered  # noqa: E402
 from skylayout import magic  # noqa: E402
 from skylayout.pair import LayoutError  # noqa: E402
-from skylayout.params import ParameterError, read_buffered  # noqa: E402
+from skylayout.params import ParameterError  # noqa: E402
 
 CELLS = ("core", "buffer", "bias", "powerdown")
 FOLDER = Path(__file__).resolve().parents[1] / "build" / "layout" / "lvref_cells"

@@ -6,9 +6,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from generators.lvref_parameters import read_buffered  # noqa: E402
 from skylayout import magic  # noqa: E402
 from skylayout.pair import LayoutError  # noqa: E402
-from skylayout.params import ParameterError, read_buffered  # noqa: E402
+from skylayout.params import ParameterError  # noqa: E402
 from skylayout.ring import substrate_ring  # noqa: E402
 from skylayout.route import VIA2_PAD, Rect, bounds, hstrap, paint, port, snap, via2, vstrap  # noqa: E402
 

@@ -8,7 +8,7 @@ import hdl21 as h
 import sky130_hdl21 as sky130
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from skylayout.params import read_reference  # noqa: E402
+from generators.lvref_parameters import read_reference  # noqa: E402
 
 MODULES = {
     "nfet_03v3_nvt": sky130.primitives.NMOS_3p3V_NAT,

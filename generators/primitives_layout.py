@@ -1,6 +1,7 @@
 """Layouts of the primitives' test instances, drawn by Magic."""
 
 import sys
+import warnings
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -8,7 +9,7 @@ from skylayout import magic  # noqa: E402
 from skylayout.devices import Unit  # noqa: E402
 from skylayout.capacitor import capacitor_array  # noqa: E402
 from skylayout.mirror import mirror  # noqa: E402
-from skylayout.pair import LayoutError, pair  # noqa: E402
+from skylayout.pair import LayoutError, OffsetWarning, pair  # noqa: E402
 from skylayout.params import (  # noqa: E402
     CapacitorInstance,
     MirrorInstance,
@@ -33,6 +34,7 @@ def draw(instance):
             arrangement=instance.arrangement,
             rows=instance.rows,
             order=instance.order,
+            centroid=instance.centroid,
         )
     elif isinstance(instance, MirrorInstance):
         drawn = mirror(
@@ -44,6 +46,7 @@ def draw(instance):
             arrangement=instance.arrangement,
             rows=instance.rows,
             order=instance.order,
+            centroid=instance.centroid,
         )
     elif isinstance(instance, ResistorInstance):
         drawn = resistor_array(
@@ -54,6 +57,7 @@ def draw(instance):
             instance.units,
             connection=instance.connection,
             rows=instance.rows,
+            centroid=instance.centroid,
         )
     elif isinstance(instance, CapacitorInstance):
         drawn = capacitor_array(script, "mim", instance.w, instance.l, instance.units, rows=instance.rows)
@@ -71,7 +75,11 @@ def main(argv):
         instances = read_primitives(parameters)
         if name not in instances:
             raise ParameterError(f"{parameters}: no test instance {name}; it has {', '.join(instances)}")
-        script, drawn = draw(instances[name])
+        with warnings.catch_warnings(record=True) as said:
+            warnings.simplefilter("always", OffsetWarning)
+            script, drawn = draw(instances[name])
+        for warning in said:
+            print(f"primitives_layout: {warning.message}", file=sys.stderr)
         script.add("writeall force")
         gds.parent.mkdir(parents=True, exist_ok=True)
         script.write(gds_path=gds)

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from skylayout.devices import generate
-from skylayout.pair import CENTROID_TOLERANCE, Array, LayoutError, Member, centroid, pattern, swapped
+from skylayout.pair import CENTROID_TOLERANCE, Array, LayoutError, Member, centroid, even_rows, labels, swapped
 from skylayout.ring import substrate_ring
 from skylayout.route import VIA2_PAD, VIA3_PAD, VIA4, VIA4_PAD, Rect, paint, port, snap, via1, via2, via3, via4
 
@@ -95,7 +95,7 @@ def row_levels(count, height):
     return levels
 
 
-def place_rows(script, name, w, l, rows):
+def place_rows(script, name, w, l, rows, x=0.0, y=0.0):
     """Rows of units named by letter, with a dummy at each row end and a dummy row below and above."""
     full = [rows[0]] + list(rows) + [rows[-1]]
     width = snap(w + BOX_EXTRA_WIDTH)
@@ -109,7 +109,7 @@ def place_rows(script, name, w, l, rows):
             is_dummy = row_index in (0, len(full) - 1) or column in (0, len(letters) - 1)
             side = "dummy" if is_dummy else letter.lower()
             counts[side] = counts.get(side, 0) + 1
-            unit = place(script, f"{name}__{side}{counts[side]}", w, l, column * (width + GAP), levels[row_index])
+            unit = place(script, f"{name}__{side}{counts[side]}", w, l, x + column * (width + GAP), y + levels[row_index])
             members.append(Member(side, row_index, unit))
         drawn.append(members)
 
@@ -247,32 +247,57 @@ class Capacitors:
         return self.array.ring
 
 
-def capacitor_array(script, name, w, l, units, rows=2, body="SUB"):
+def pattern(units, rows=2):
+    """Rows of half letters, lowest row first, without dummies, each row the mirror of its opposite with the halves swapped."""
+    if isinstance(units, bool) or not isinstance(units, int) or units < 1:
+        raise LayoutError(f"a capacitor array needs at least one unit a half, not {units!r}")
+    if isinstance(rows, bool) or not isinstance(rows, int) or rows < 1:
+        raise LayoutError(f"a capacitor array needs at least one row, not {rows!r}")
+    fitting = ", ".join(str(count) for count in range(2, units + 1, 2) if units % count == 0)
+    advice = f"rows of {fitting} would" if fitting else "an even count a half would"
+    if rows < 2 or units % rows:
+        raise LayoutError(f"{units} units a half do not share evenly among {rows} rows in common centroid; {advice}")
+    letters = even_rows(units // rows, units // rows, rows)
+    if letters is None or len(letters) % 2:
+        raise LayoutError(f"the halves are wired as mirror images across the middle, which needs an even row count, not {rows}; {advice}")
+    return letters
+
+
+def capacitor_array(script, name, w, l, units, rows=2, body="SUB", x=0.0, y=0.0, nets=None):
     """Two matched halves of units cap_mim_m3_1 each, w by l um, in common centroid over rows rows.
 
     Ports are PA and PB on the top plates, NA and NB on the bottom plates, all on trunks at the right,
-    and the body on the ring.
+    and the body on the ring. The lowest dummy row starts at (x, y), and nets renames the port labels.
     """
     if w <= 0 or l <= 0:
         raise LayoutError(f"{name}: a capacitor needs a positive w and l, not {w} and {l}")
-    letters = pattern("centroid", units, units, rows)
-    if len(letters) % 2:
-        raise LayoutError(f"{name}: the halves are wired as mirror images across the middle, which needs an even row count, not {rows}")
+    named = labels(nets, list(NETS) + [body])
+    try:
+        letters = pattern(units, rows)
+    except LayoutError as error:
+        raise LayoutError(f"{name}: {error}") from None
     if any(letters[index] != swapped(letters[-1 - index]) for index in range(len(letters))):
         raise LayoutError(f"{name}: rows {' '.join(letters)} are not mirror images of each other with the halves swapped")
 
-    array = place_rows(script, name, w, l, letters)
+    array = place_rows(script, name, w, l, letters, snap(x), snap(y))
     trunks, wires, vias = route(script, array)
 
     # ring, dummy ties and ports
     extra = list(trunks.values()) + [shape for net in NETS for _, shape in wires[net]]
-    array.ring = substrate_ring(script, [array.outline] + extra, name=body, index=len(NETS) + 1, use="ground")
+    base = script.ports
+    array.ring = substrate_ring(script, [array.outline] + extra, name=named[body], index=base + len(NETS) + 1, use="ground")
     tie_dummies(script, array)
 
     ports = {}
-    for index, net in enumerate(NETS, start=1):
+    index = base
+    for net in NETS:
         trunk = trunks[net]
-        ports[net] = port(script, net, "metal4", Rect(trunk.x0, trunk.cy - 0.2, trunk.x1, trunk.cy + 0.2), index)
+        rect = Rect(trunk.x0, trunk.cy - 0.2, trunk.x1, trunk.cy + 0.2)
+        if named[net] is None:
+            ports[net] = rect.snapped()
+            continue
+        index += 1
+        ports[net] = port(script, named[net], "metal4", rect, index)
     ports[body] = array.ring.label.snapped()
     frozen_wires = {net: tuple(shapes) for net, shapes in wires.items()}
     frozen_vias = {net: tuple(points) for net, points in vias.items()}
@@ -294,16 +319,16 @@ class Capacitor:
         return self.array.side("a")[0]
 
 
-def capacitor(script, name, w, l, body="SUB", label=False):
+def capacitor(script, name, w, l, body="SUB", label=False, x=0.0, y=0.0):
     """One cap_mim_m3_1 of w by l um, inside a ring of eight dummies of its size and a substrate tap ring.
 
     Ports are P on the top plate and N on the bottom plate, each a fourth-metal trunk at the right that runs
     the array's full height, and the body on the ring. The ports are labelled only where label is set, so
-    that a cell that places the capacitor names its own nets.
+    that a cell that places the capacitor names its own nets. The lower left dummy starts at (x, y).
     """
     if w <= 0 or l <= 0:
         raise LayoutError(f"{name}: a capacitor needs a positive w and l, not {w} and {l}")
-    array = place_rows(script, name, w, l, ["A"])
+    array = place_rows(script, name, w, l, ["A"], snap(x), snap(y))
     unit = array.side("a")[0]
     if not (unit.top.y0 <= unit.box.cy - VIA4 / 2 and unit.box.cy + VIA4 / 2 <= unit.top.y1 and unit.top.width >= VIA4):
         raise LayoutError(f"{name}: a top plate of {w} by {l} um is too small for its via4 of {VIA4} um")

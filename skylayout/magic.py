@@ -29,6 +29,11 @@ class Script:
     def add(self, line):
         self.lines.append(line)
 
+    @property
+    def ports(self):
+        """Ports made so far, so that a second primitive in the cell numbers its own on from them."""
+        return sum(line.startswith("port make") for line in self.lines)
+
     def box(self, x0, y0, x1, y1):
         self.add(f"box {um(x0)} {um(y0)} {um(x1)} {um(y1)}")
 

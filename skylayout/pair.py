@@ -1,7 +1,22 @@
 """Matched pairs of kit transistors in interdigitated and common-centroid rows, with dummies and one ring."""
 
+import warnings
 from dataclasses import dataclass
 
+from skylayout.arrange import (  # noqa: F401
+    LayoutError,
+    NoCentroid,
+    apart,
+    centroid_choice,
+    closest,
+    distance,
+    divisors,
+    point_symmetric,
+    spread,
+    swapped,
+    symmetric,
+    unreachable,
+)
 from skylayout.devices import cover, dummy, place
 from skylayout.params import ARRANGEMENTS, ORDERS
 from skylayout.ring import WIDTH as TAP_WIDTH
@@ -11,41 +26,25 @@ from skylayout.route import STRAP, VIA2_PAD, Rect, bounds, hstrap, paint, port, 
 GAP = 0.6
 BAND = 2.0
 CENTROID_TOLERANCE = 0.01
+EXACT = 1e-9
 TRUNK_CLEAR = 1.0
 TRUNK_PITCH = 0.8
 BUS_WIDTH_MIN = 1.8
 TAP_END_CLEAR = 0.4
+MAX_ROWS = 8
+UNITS = (1, 8)
 
 
-class LayoutError(ValueError):
-    pass
+def pattern(arrangement, first, second, rows=1, order="ABBA", centroid="exact", pitch=None):
+    """Rows of side letters, lowest row first, without dummies.
 
-
-def spread(first, second):
-    """first A and second B letters interleaved as evenly as their counts allow, A first on a tie."""
-    slots = [((index + 0.5) / first, 0, "A") for index in range(first)]
-    slots += [((index + 0.5) / second, 1, "B") for index in range(second)]
-    return "".join(letter for _, _, letter in sorted(slots))
-
-
-def symmetric(first, second):
-    """A row that reads the same from both ends, or None where both counts are odd."""
-    if first == second and first % 2 == 0:
-        return "ABBA" * (first // 2)
-    if first % 2 and second % 2:
-        return None
-    half = spread(first // 2, second // 2)
-    return half + "A" * (first % 2) + "B" * (second % 2) + half[::-1]
-
-
-def swapped(letters):
-    return letters.translate(str.maketrans("AB", "BA"))
-
-
-def pattern(arrangement, first, second, rows=1, order="ABBA"):
-    """Rows of side letters, lowest row first, without dummies."""
-    if first < 1 or second < 1:
-        raise LayoutError(f"a pair needs at least one unit a side, not {first} and {second}")
+    pitch is the unit's horizontal and vertical pitch in um, which only the choice of the closest rows
+    for centroid="best" and the wording of a refusal use.
+    """
+    for count in (first, second):
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise LayoutError(f"a pair needs at least one unit a side, not {first} and {second}")
+    centroid_choice(centroid)
     if arrangement == "interdigitated":
         if rows != 1:
             raise LayoutError(f"an interdigitated pair has one row, not {rows}")
@@ -55,21 +54,43 @@ def pattern(arrangement, first, second, rows=1, order="ABBA"):
             raise LayoutError(f"order {order!r} is not one of {', '.join(ORDERS)}")
         row = symmetric(first, second)
         if row is None:
-            raise LayoutError(f"an ABBA row needs an even count on one side, not {first} and {second}")
+            return unreachable(first, second, 1, centroid, pitch)
         return [row]
     if arrangement != "centroid":
         raise LayoutError(f"arrangement {arrangement!r} is not one of {', '.join(ARRANGEMENTS)}")
-    if rows < 2 or first % rows or second % rows:
-        raise LayoutError(f"{first} and {second} units do not share evenly among {rows} rows of a common centroid")
-    per_first, per_second = first // rows, second // rows
+    if isinstance(rows, bool) or not isinstance(rows, int) or rows < 2:
+        raise LayoutError(f"a common-centroid arrangement needs two rows or more, not {rows!r}; arrangement='interdigitated' draws one row")
+    total = first + second
+    if total % rows and first % 2 and second % 2:
+        best = closest(first, second, 1, pitch or (1.0, 1.0))
+        raise NoCentroid(
+            f"{first} and {second} units do not fill {rows} rows of equal length, and both are odd, so no whole rows give them "
+            f"one centroid; arrangement='interdigitated' with centroid='best' draws {best[0]} with the centroids {apart(best, pitch)} apart",
+            best,
+        )
+    if total % rows:
+        fitting = ", ".join(str(count) for count in divisors(total) if count <= MAX_ROWS) or "none"
+        raise LayoutError(f"{first} and {second} units do not fill {rows} rows of equal length; rows of {fitting} would, and so would arrangement='interdigitated'")
+    if first % rows == 0 and second % rows == 0:
+        letters = even_rows(first // rows, second // rows, rows)
+        if letters is not None:
+            return letters
+    letters = point_symmetric(first, second, rows)
+    if letters is not None:
+        return letters
+    return unreachable(first, second, rows, centroid, pitch)
+
+
+def even_rows(per_first, per_second, rows):
+    """The same counts in every row, each row or each two rows sharing the centroid, or None."""
     base = symmetric(per_first, per_second)
     if per_first == per_second:
         base = base or spread(per_first, per_second)
         if base != base[::-1] and rows % 2:
-            raise LayoutError(f"rows of {base} need an even row count to share a centroid")
+            return None
         return [base if index % 2 == 0 else swapped(base) for index in range(rows)]
     if base is None:
-        raise LayoutError(f"rows of {per_first} and {per_second} units cannot share a centroid")
+        return None
     return [base] * rows
 
 
@@ -113,6 +134,17 @@ class Array:
     @property
     def outline(self):
         return bounds(member.instance.box for member in self.members)
+
+    @property
+    def offset(self):
+        """Distance in um between the centroids of sides a and b, the larger of its two components."""
+        first, second = centroid(self.side("a")), centroid(self.side("b"))
+        return max(abs(first[0] - second[0]), abs(first[1] - second[1]))
+
+    @property
+    def pattern(self):
+        """Side letters of the active units, lowest row first."""
+        return ["".join(member.side.upper() for member in row) for row in self.active_rows]
 
 
 def centroid(instances):
@@ -160,9 +192,9 @@ def place_rows(script, name, units, rows, x=0.0, y=0.0, gap=GAP, band=BAND, chec
     array = Array(name, drawn)
     if check_centroid and len(units) == 2:
         first, second = (centroid(array.side(letter.lower())) for letter in sorted(units))
-        distance = max(abs(first[0] - second[0]), abs(first[1] - second[1]))
-        if distance > CENTROID_TOLERANCE:
-            raise LayoutError(f"{name}: the centroids of the two sides lie {distance:.3f} um apart")
+        apart = max(abs(first[0] - second[0]), abs(first[1] - second[1]))
+        if apart > CENTROID_TOLERANCE:
+            raise LayoutError(f"{name}: the centroids of the two sides lie {apart:.3f} um apart")
     return array
 
 
@@ -214,6 +246,10 @@ def band_taps(script, array):
     return strips
 
 
+class OffsetWarning(UserWarning):
+    pass
+
+
 @dataclass(frozen=True)
 class Pair:
     array: Array
@@ -222,6 +258,10 @@ class Pair:
     @property
     def ring(self):
         return self.array.ring
+
+    @property
+    def offset(self):
+        return self.array.offset
 
 
 @dataclass(frozen=True)
@@ -286,25 +326,91 @@ def route(script, array, wiring):
     return trunks
 
 
-def finish(script, array, trunks, body, family):
-    """Ring, tied dummies and ports: one on each trunk, then the body on the ring."""
-    surround(script, array, extra=list(trunks.values()))
-    tie_dummies(script, array)
+def labels(nets, names):
+    """Each port's label, renamed by nets; a port that nets maps to None keeps no label."""
+    nets = {} if nets is None else nets
+    if not isinstance(nets, dict):
+        raise LayoutError(f"nets must map port names to net names, not {nets!r}")
+    unknown = sorted(set(nets) - set(names))
+    if unknown:
+        raise LayoutError(f"nets names {', '.join(unknown)}, which are no ports here; the ports are {', '.join(names)}")
+    for net in nets.values():
+        if net is not None and (not isinstance(net, str) or not net or any(character.isspace() for character in net)):
+            raise LayoutError(f"net name {net!r} is not one word")
+    named = {name: nets.get(name, name) for name in names}
+    labelled = [net for net in named.values() if net is not None]
+    twice = sorted({net for net in labelled if labelled.count(net) > 1})
+    if twice:
+        raise LayoutError(f"nets gives the label {', '.join(twice)} to two ports, which would join them")
+    return named
+
+
+def label_ports(script, shapes, named, uses=None):
+    """A port label on each shape whose net has a name, numbered on from the script's last port."""
+    uses = uses or {}
     ports = {}
-    for index, (net, trunk) in enumerate(trunks.items(), start=1):
-        ports[net] = port(script, net, "metal3", Rect(trunk.x0, trunk.cy - 0.2, trunk.x1, trunk.cy + 0.2), index)
-    ports[body] = port(script, body, "metal1", array.ring.label, len(trunks) + 1, use="ground" if family == "n" else "power")
+    index = script.ports
+    for net, (layer, rect) in shapes.items():
+        if named[net] is None:
+            ports[net] = rect.snapped()
+            continue
+        index += 1
+        ports[net] = port(script, named[net], layer, rect, index, use=uses.get(net, "signal"))
     return ports
 
 
-def pair(script, name, unit, units, arrangement="centroid", rows=2, order="ABBA", body="B"):
+def finish(script, array, trunks, body, family, nets=None):
+    """Ring, tied dummies and ports: one on each trunk, then the body on the ring."""
+    named = labels(nets, list(trunks) + [body])
+    surround(script, array, extra=list(trunks.values()))
+    tie_dummies(script, array)
+    shapes = {net: ("metal3", Rect(trunk.x0, trunk.cy - 0.2, trunk.x1, trunk.cy + 0.2)) for net, trunk in trunks.items()}
+    shapes[body] = ("metal1", array.ring.label)
+    return label_ports(script, shapes, named, {body: "ground" if family == "n" else "power"})
+
+
+def counted(name, what, value, limits):
+    """A count inside the range that the arrangements are built and tested for."""
+    low, high = limits
+    if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
+        raise LayoutError(f"{name}: {what} must be a whole number from {low} to {high}, not {value!r}")
+    return value
+
+
+def arranged(name, make, suggestion=""):
+    """Rows from make, with the cell's name on a refusal and a suggestion where no centroid exists."""
+    try:
+        return make()
+    except NoCentroid as error:
+        raise NoCentroid(f"{name}: {error}{suggestion}", error.best) from None
+    except LayoutError as error:
+        raise LayoutError(f"{name}: {error}") from None
+
+
+def told(name, array):
+    """Warn of an offset that the call was allowed to draw."""
+    if array.offset > CENTROID_TOLERANCE:
+        warnings.warn(f"{name}: rows {' over '.join(array.pattern)} put the two centroids {array.offset:.3f} um apart", OffsetWarning, stacklevel=3)
+
+
+def pitch_of(unit):
+    return (snap(unit.width + GAP), snap(unit.height + BAND))
+
+
+def pair(script, name, unit, units, arrangement="centroid", rows=2, order="ABBA", body="B", centroid="exact", x=0.0, y=0.0, nets=None):
     """A source-coupled matched pair of units per side, routed to trunks on third metal at its right.
 
-    Ports are DA, DB, GA, GB and S on the trunks and the body on the ring.
+    Ports are DA, DB, GA, GB and S on the trunks and the body on the ring. The lowest dummy row starts
+    at (x, y), and nets renames the port labels.
     """
+    counted(name, "units a side", units, UNITS)
     if unit.w < BUS_WIDTH_MIN:
         raise LayoutError(f"{name}: units of w {unit.w} um leave no room for three buses; the pair needs w of {BUS_WIDTH_MIN} um or more")
-    letters = pattern(arrangement, units, units, rows, order)
-    array = place_rows(script, name, {"A": unit, "B": unit}, letters, check_centroid=order == "ABBA")
+    neighbours = " or ".join(str(count) for count in (units - 1, units + 1) if UNITS[0] <= count <= UNITS[1])
+    letters = arranged(name, lambda: pattern(arrangement, units, units, rows, order, centroid, pitch_of(unit)), f", and {neighbours} units a side share one")
+    exact = order == "ABBA" and distance(letters) < EXACT
+    labels(nets, list(PAIR_WIRING.nets) + [body])
+    array = place_rows(script, name, {"A": unit, "B": unit}, letters, x=snap(x), y=snap(y), check_centroid=exact)
+    told(name, array)
     trunks = route(script, array, PAIR_WIRING)
-    return Pair(array, finish(script, array, trunks, body, unit.family))
+    return Pair(array, finish(script, array, trunks, body, unit.family, nets))

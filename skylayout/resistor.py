@@ -3,7 +3,8 @@
 from dataclasses import dataclass
 
 from skylayout.devices import generate
-from skylayout.pair import Array, LayoutError, Member, spread, swapped
+from skylayout.arrange import NoCentroid, apart, centroid_choice, closest, unreachable
+from skylayout.pair import Array, LayoutError, Member, arranged, counted, labels, label_ports, spread, swapped, told
 from skylayout.params import CONNECTIONS, RESISTOR_LENGTH_MIN, RESISTOR_WIDTH
 from skylayout.ring import substrate_ring
 from skylayout.route import STRAP, VIA2_PAD, Rect, hstrap, port, snap, via1, via2, vstrap
@@ -30,6 +31,7 @@ INNER = 0.85
 TIE = 1.08
 TRACK = {("a", "top"): OUTER, ("b", "top"): INNER, ("a", "bottom"): INNER, ("b", "bottom"): OUTER}
 
+UNITS = (1, 8)
 SIDE_CLEAR = 1.0
 COLUMN_PITCH = 0.8
 ENDS = ("top", "bottom")
@@ -68,22 +70,35 @@ def place(script, name, device, l, x, y):
     return bar
 
 
-def pattern(units, rows=1):
-    """Rows of half letters, lowest row first, without dummies."""
+def pattern(units, rows=1, centroid="exact", pitch=None):
+    """Rows of half letters, lowest row first, without dummies, each row holding as many units of A as of B."""
     if isinstance(units, bool) or not isinstance(units, int) or units < 1:
         raise LayoutError(f"a resistor array needs at least one unit a half, not {units!r}")
     if isinstance(rows, bool) or not isinstance(rows, int) or rows < 1:
         raise LayoutError(f"a resistor array needs at least one row, not {rows!r}")
+    centroid_choice(centroid)
     if units % rows:
-        raise LayoutError(f"{units} units a half do not share evenly among {rows} rows")
+        if units % 2:
+            best = closest(units, units, 1, pitch or (1.0, 1.0), balanced=True)
+            raise NoCentroid(
+                f"{units} units a half do not share evenly among {rows} rows, and {units} is odd, so no whole rows give "
+                f"the halves one centroid; rows=1 with centroid='best' draws {best[0]} with the centroids {apart(best, pitch)} apart",
+                best,
+            )
+        fitting = ", ".join(str(count) for count in range(1, units + 1) if units % count == 0)
+        raise LayoutError(f"{units} units a half do not share evenly among {rows} rows; rows of {fitting} would")
     per_row = units // rows
     if per_row % 2 == 0:
         base = "ABBA" * (per_row // 2)
     elif rows % 2 == 0:
         base = spread(per_row, per_row)
     else:
-        raise LayoutError(f"rows of {per_row} units a half balance only in an even number of rows, not {rows}")
+        return unreachable(units, units, rows, centroid, pitch, balanced=True)
     return [base if index % 2 == 0 else swapped(base) for index in range(rows)]
+
+
+def pitch_of(device, l):
+    return (snap(RESISTOR_WIDTH[device] + GAP[device]), snap(l + 2 * END + BAND))
 
 
 def place_rows(script, name, device, l, rows, x=0.0, y=0.0):
@@ -222,6 +237,10 @@ class Resistors:
     def ring(self):
         return self.array.ring
 
+    @property
+    def offset(self):
+        return self.array.offset
+
 
 PORTS = ("PA", "NA", "PB", "NB")
 
@@ -236,18 +255,22 @@ def check_bar(name, device, l):
         raise LayoutError(f"{name}: l = {l} um is not a multiple of {LENGTH_GRID} um")
 
 
-def resistor_array(script, name, device, l, units, connection="series", rows=1, body="SUB"):
+def resistor_array(script, name, device, l, units, connection="series", rows=1, body="SUB", centroid="exact", x=0.0, y=0.0, nets=None):
     """Two matched halves A and B of units kit poly resistors each, joined in series or in parallel.
 
-    Ports are PA, NA, PB and NB on second metal at the array's sides and the body on the ring.
+    Ports are PA, NA, PB and NB on second metal at the array's sides and the body on the ring. The lowest
+    row's first bar, a dummy, starts at (x, y), and nets renames the port labels.
     """
     check_bar(name, device, l)
     if connection not in CONNECTIONS:
         raise LayoutError(f"{name}: connection {connection!r} is not one of {', '.join(CONNECTIONS)}")
-    letters = pattern(units, rows)
+    counted(name, "units a half", units, UNITS)
+    neighbours = " or ".join(str(count) for count in (units - 1, units + 1) if UNITS[0] <= count <= UNITS[1])
+    letters = arranged(name, lambda: pattern(units, rows, centroid, pitch_of(device, l)), f", and {neighbours} units a half share one")
+    named = labels(nets, list(PORTS) + [body])
 
     # units and nets
-    array = place_rows(script, name, device, l, letters)
+    array = place_rows(script, name, device, l, letters, snap(x), snap(y))
     nets_of = series_nets if connection == "series" else parallel_nets
     places = columns(array)
     shapes = [array.outline]
@@ -257,10 +280,10 @@ def resistor_array(script, name, device, l, units, connection="series", rows=1, 
         halves = [[member for member in row if member.side == half] for row in array.rows]
         length, vias = 0.0, {"via1": 0, "via2": 0}
         for net in nets_of(half, halves):
-            drawn, outs, counted = draw_net(script, net, array, places)
+            drawn, outs, tally = draw_net(script, net, array, places)
             shapes += drawn
             length += sum(max(shape.width, shape.height) for shape in drawn)
-            vias = {kind: vias[kind] + counted[kind] for kind in vias}
+            vias = {kind: vias[kind] + tally[kind] for kind in vias}
             if net.name in PORTS:
                 ends[net.name] = outs[0]
         wiring[half] = Wiring(round(length, 3), vias["via1"], vias["via2"])
@@ -268,11 +291,10 @@ def resistor_array(script, name, device, l, units, connection="series", rows=1, 
     # ring and ports
     array.ring = substrate_ring(script, shapes)
     tie_dummies(script, array, array.ring)
-    ports = {}
-    for index, net in enumerate(PORTS, start=1):
-        x, y = ends[net]
-        ports[net] = port(script, net, "metal2", Rect.around(x, y, STRAP), index)
-    ports[body] = port(script, body, "metal1", array.ring.label, len(PORTS) + 1, use="ground")
+    told(name, array)
+    shapes = {net: ("metal2", Rect.around(*ends[net], STRAP)) for net in PORTS}
+    shapes[body] = ("metal1", array.ring.label)
+    ports = label_ports(script, shapes, named, {body: "ground"})
     return Resistors(array, ports, wiring)
 
 

@@ -8,10 +8,11 @@ import pytest
 from skylayout import check
 
 ROOT = Path(__file__).resolve().parents[1]
-PRIMITIVES = ("pair_interdigitated", "pair_centroid", "pair_pfet", "mirror", "res_array", "mim_array")
+PRIMITIVES = ("pair_interdigitated", "pair_centroid", "pair_pfet", "mirror", "res_array", "mim_array", "pair_three", "mirror_three", "res_three")
+EXAMPLE = "tail_pair"
 
 # Resistor rows need only their end dummies.
-WITH_DUMMY_ROWS = tuple(name for name in PRIMITIVES if name != "res_array") + ("lvref",)
+WITH_DUMMY_ROWS = tuple(name for name in PRIMITIVES if not name.startswith("res_")) + ("lvref",)
 
 
 @pytest.fixture(scope="module")
@@ -22,6 +23,7 @@ def built(tmp_path_factory):
         for name in PRIMITIVES
     }
     commands["lvref"] = [sys.executable, "generators/lvref_layout.py", "params/lvref_buffered.toml", str(folder / "lvref.gds")]
+    commands[EXAMPLE] = [sys.executable, f"examples/{EXAMPLE}/{EXAMPLE}.py", str(folder / f"{EXAMPLE}.gds")]
     for name, command in commands.items():
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         assert result.returncode == 0, result.stderr
@@ -92,12 +94,12 @@ def findings_of(layout, path):
     return check.check_file(path)
 
 
-@pytest.mark.parametrize("name", PRIMITIVES + ("lvref",))
+@pytest.mark.parametrize("name", PRIMITIVES + ("lvref", EXAMPLE))
 def test_built_layouts_pass(built, name):
     assert check.check_file(built / f"{name}.gds") == []
 
 
-@pytest.mark.parametrize("name", PRIMITIVES + ("lvref",))
+@pytest.mark.parametrize("name", PRIMITIVES + ("lvref", EXAMPLE))
 def test_ring_removed_fails(built, name, tmp_path):
     layout, top = load(built / f"{name}.gds")
     top.shapes(layout.layer(*check.TAP)).clear()

@@ -5,9 +5,9 @@ from pathlib import Path
 import pytest
 
 from generators.lvref_cells import bias
+from generators.lvref_parameters import read_buffered
 from skylayout import magic
 from skylayout.pair import LayoutError
-from skylayout.params import read_buffered
 from skylayout.route import GRID, Rect
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -43,9 +43,9 @@ def test_centroid_rows():
 @pytest.mark.parametrize(
     "arguments, message",
     [
-        (("interdigitated", 3, 3), "even count"),
+        (("interdigitated", 3, 3), "both odd"),
         (("interdigitated", 4, 4, 2), "one row"),
-        (("centroid", 3, 3, 2), "share evenly"),
+        (("centroid", 3, 3, 2), "both odd"),
         (("diagonal", 4, 4), "not one of"),
         (("interdigitated", 0, 4), "at least one unit"),
         (("interdigitated", 4, 4, 1, "AABB"), "not one of"),
@@ -84,7 +84,8 @@ def test_rows_off_centre_refused():
 
 def test_project_instances_read():
     instances = read_primitives(PRIMITIVES)
-    assert set(instances) == {"pair_interdigitated", "pair_centroid", "pair_pfet", "mirror", "res_array", "mim_array"}
+    assert set(instances) == {"pair_interdigitated", "pair_centroid", "pair_pfet", "mirror", "res_array", "mim_array", "pair_three", "mirror_three", "res_three"}
+    assert {name for name, instance in instances.items() if getattr(instance, "centroid", "exact") == "best"} == {"pair_three", "mirror_three", "res_three"}
     assert instances["pair_centroid"].rows == 2
     assert instances["pair_interdigitated"].units == 4
 
@@ -106,6 +107,8 @@ def variant(tmp_path, old, new):
         ('arrangement = "centroid"', 'arrangement = "diagonal"', "arrangement"),
         ("units = 4\narrangement = \"centroid\"", "units = 4.5\narrangement = \"centroid\"", "whole number"),
         ("[pair_centroid]", "[ladder_centroid]", "no known test instance"),
+        ('centroid = "best"', 'centroid = "closest"', "centroid 'closest' is not one of exact, best"),
+        ('rows = 1\ncentroid = "best"', "rows = 1\ncentroid = 2", "centroid 2 is not one of exact, best"),
         ('device = "nfet_01v8"\nw = 4.0\nl = 1.0\nunits = 4\narrangement = "centroid"', 'device = "nokit_fet"\nw = 4.0\nl = 1.0\nunits = 4\narrangement = "centroid"', "not one of"),
     ],
 )

@@ -8,7 +8,10 @@ import pytest
 from characterise import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
-DECKS = ["pair_interdigitated", "pair_centroid"]
+DECKS = ["pair_interdigitated", "pair_centroid", "pair_three"]
+NFET_DECKS = ["pair_interdigitated", "pair_centroid"]
+PFET_DECKS = ["pair_three"]
+VDD = 1.8
 FIGURES = ["offset_mv", "vga", "vgb"]
 GATE = 0.6
 
@@ -33,6 +36,27 @@ vga ga s {gate}
 }
 
 
+# The pfet stand-in holds each gate below the common source, which the pfet bench puts on vdd.
+PFET_STAND_INS = {
+    "pair": """
+.subckt {cell} da db ga gb s b
+vga s ga {gate}
+vgb s gb {{{gate} + offset}}
+.ends {cell}
+""",
+    "without_gb_port": """
+.subckt {cell} da db ga s b
+vga s ga {gate}
+.ends {cell}
+""",
+    "without_gb_source": """
+.subckt {cell} da db ga gb s b
+vga s ga {gate}
+.ends {cell}
+""",
+}
+
+
 def bench(deck):
     lines = (ROOT / "benches" / "primitives" / f"{deck}.sp").read_text().splitlines()
     start, end = lines.index(".control"), lines.index(".endc")
@@ -41,8 +65,9 @@ def bench(deck):
 
 def run(deck, folder, offset_mv=0.0, stand_in="pair", control=None):
     circuit, deck_control = bench(deck)
-    cell = STAND_INS[stand_in].format(cell=deck, gate=GATE)
-    params = {"vdd": 1.8, "offset": f"{offset_mv}e-3"}
+    stand_ins = PFET_STAND_INS if deck in PFET_DECKS else STAND_INS
+    cell = stand_ins[stand_in].format(cell=deck, gate=GATE)
+    params = {"vdd": VDD, "offset": f"{offset_mv}e-3"}
     return ngspice.run(cell + circuit, control or deck_control, folder, measures=FIGURES, params=params)
 
 
@@ -52,8 +77,12 @@ def run(deck, folder, offset_mv=0.0, stand_in="pair", control=None):
 def test_offset_is_the_magnitude(deck, offset_mv, tmp_path):
     values = run(deck, tmp_path / "build" / "run", offset_mv)
     assert values["offset_mv"] == pytest.approx(abs(offset_mv), abs=1e-4)
-    assert values["vga"] == pytest.approx(GATE, abs=1e-9)
-    assert values["vgb"] == pytest.approx(GATE + offset_mv * 1e-3, abs=1e-9)
+    if deck in PFET_DECKS:
+        assert values["vga"] == pytest.approx(VDD - GATE, abs=1e-9)
+        assert values["vgb"] == pytest.approx(VDD - GATE - offset_mv * 1e-3, abs=1e-9)
+    else:
+        assert values["vga"] == pytest.approx(GATE, abs=1e-9)
+        assert values["vgb"] == pytest.approx(GATE + offset_mv * 1e-3, abs=1e-9)
 
 
 @pytest.mark.parametrize("deck", DECKS)
@@ -78,7 +107,7 @@ def test_missing_deck_fails(tmp_path):
 
 def test_decks_state_the_same_current_per_side():
     statements = {}
-    for deck in DECKS:
+    for deck in NFET_DECKS:
         circuit, _ = bench(deck)
         found = re.findall(r"^\.param iside=\S+$", circuit, re.MULTILINE)
         assert len(found) == 1, deck
@@ -88,3 +117,11 @@ def test_decks_state_the_same_current_per_side():
         feeds = [line.split() for line in circuit.splitlines() if line.lower().startswith("i")]
         assert sorted(words[1:] for words in feeds) == [["vdd", "da", "{iside}"], ["vdd", "db", "{iside}"]]
     assert len(set(statements.values())) == 1
+
+
+def test_pfet_deck_sinks_10_microamps_a_unit_from_each_side():
+    circuit, _ = bench("pair_three")
+    assert re.findall(r"^\.param iside=\S+$", circuit, re.MULTILINE) == [".param iside=30u"]
+    feeds = [line.split() for line in circuit.splitlines() if line.lower().startswith("i")]
+    assert sorted(words[1:] for words in feeds) == [["da", "0", "{iside}"], ["db", "0", "{iside}"]]
+    assert "xdut da db ga gb vdd vdd pair_three" in circuit

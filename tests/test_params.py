@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from skylayout.params import ParameterError, read_reference
+from generators.lvref_parameters import read_reference
+from skylayout.params import ParameterError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"

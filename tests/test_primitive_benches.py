@@ -20,6 +20,17 @@ MIRROR_WITHOUT_OUT = """
 vgate in s 0.6
 .ends mirror
 """
+MIRROR_THREE = """
+.subckt mirror_three in out s b
+vgate in s 0.6
+fout out s vgate {{3 * (1 + error / 100)}}
+.ends mirror_three
+"""
+MIRROR_THREE_WITHOUT_OUT = """
+.subckt mirror_three in s b
+vgate in s 0.6
+.ends mirror_three
+"""
 RESISTORS = """
 .subckt res_array pa na pb nb sub
 ra pa na 100k
@@ -41,6 +52,8 @@ cb pb nb {{215f * (1 + error / 100) - 5f}}
 cpb nb sub 5f
 .ends mim_array
 """
+RESISTORS_THREE = RESISTORS.replace("res_array", "res_three")
+RESISTORS_THREE_WITHOUT_NB = RESISTORS_WITHOUT_NB.replace("res_array", "res_three")
 CAPACITORS_WITHOUT_NB = """
 .subckt mim_array pa na pb sub
 ca pa na 210f
@@ -49,11 +62,19 @@ ca pa na 210f
 
 FIGURES = {
     "mirror": ["iin_ua", "iout_ua", "ratio_error_pct"],
+    "mirror_three": ["iin_ua", "iout_ua", "ratio_error_pct"],
     "res_array": ["ra_kohm", "rb_kohm", "ratio_error_pct"],
+    "res_three": ["ra_kohm", "rb_kohm", "ratio_error_pct"],
     "mim_array": ["ca_ff", "cb_ff", "ratio_error_pct"],
 }
-STAND_INS = {"mirror": MIRROR, "res_array": RESISTORS, "mim_array": CAPACITORS}
-BROKEN = {"mirror": MIRROR_WITHOUT_OUT, "res_array": RESISTORS_WITHOUT_NB, "mim_array": CAPACITORS_WITHOUT_NB}
+STAND_INS = {"mirror": MIRROR, "mirror_three": MIRROR_THREE, "res_array": RESISTORS, "res_three": RESISTORS_THREE, "mim_array": CAPACITORS}
+BROKEN = {
+    "mirror": MIRROR_WITHOUT_OUT,
+    "mirror_three": MIRROR_THREE_WITHOUT_OUT,
+    "res_array": RESISTORS_WITHOUT_NB,
+    "res_three": RESISTORS_THREE_WITHOUT_NB,
+    "mim_array": CAPACITORS_WITHOUT_NB,
+}
 
 
 def bench(deck):
@@ -78,9 +99,18 @@ def test_mirror_error_is_the_magnitude(error, tmp_path):
     assert values["ratio_error_pct"] == pytest.approx(abs(error), abs=1e-6)
 
 
+@pytest.mark.parametrize("error", [1.01, -1.01, 0.99, -0.99])
+def test_one_to_three_mirror_error_is_the_magnitude(error, tmp_path):
+    values = run("mirror_three", tmp_path / "build" / "run", error)
+    assert values["iin_ua"] == pytest.approx(10.0, rel=1e-9)
+    assert values["iout_ua"] == pytest.approx(30.0 * (1 + error / 100), rel=1e-9)
+    assert values["ratio_error_pct"] == pytest.approx(abs(error), abs=1e-6)
+
+
+@pytest.mark.parametrize("deck", ["res_array", "res_three"])
 @pytest.mark.parametrize("error", [0.51, -0.51, 0.49, -0.49])
-def test_resistor_error_is_the_magnitude(error, tmp_path):
-    values = run("res_array", tmp_path / "build" / "run", error)
+def test_resistor_error_is_the_magnitude(deck, error, tmp_path):
+    values = run(deck, tmp_path / "build" / "run", error)
     assert values["ra_kohm"] == pytest.approx(100.0, rel=1e-9)
     assert values["rb_kohm"] == pytest.approx(100.0 * (1 + error / 100), rel=1e-9)
     mean = 100.0 * (1 + error / 200)

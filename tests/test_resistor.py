@@ -114,8 +114,8 @@ def test_halves_share_a_centroid(units, rows):
 @pytest.mark.parametrize(
     "arguments, message",
     [
-        ((3, 1), "even number of rows"),
-        ((1, 1), "even number of rows"),
+        ((3, 1), "both odd"),
+        ((1, 1), "both odd"),
         ((5, 2), "share evenly"),
         ((4, 0), "at least one row"),
         ((0, 1), "at least one unit"),
@@ -134,7 +134,7 @@ def test_unbalanced_rows_refused(arguments, message):
         ({"l": 0.3}, "under"),
         ({"l": 10.005}, "multiple of"),
         ({"connection": "ladder"}, "not one of"),
-        ({"units": 3}, "even number of rows"),
+        ({"units": 3}, "both odd"),
     ],
 )
 def test_impossible_arrays_refused(keywords, message):

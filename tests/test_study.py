@@ -5,7 +5,7 @@ import math
 import pytest
 
 from characterise import study
-from skylayout.params import read_reference
+from generators.lvref_parameters import read_reference
 
 CORNERS = tuple(study.CORNERS)
 LIMITS = study.read_limits()
