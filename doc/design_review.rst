@@ -312,6 +312,26 @@ The sign-off of main 4d85506 judged start-up under mismatch at ss, -40 C only. T
      - The slow samples carry less core current, mostly through M1's threshold shift and the buffer's offset, and X creeps into the band with a time constant of C_X less M2's drain charge over a conductance that follows the core current. C_X is 7.0 x 7.0 um in place of 8.5 x 8.5 um, and the buffer's tail and its references are four times the area (2.6/4 over 1.0/4), so that no sample starves a folded branch and rings. After extraction the slowest of the 40 samples takes 60.6 us after a VDD step and 62.9 us after an EN step, and 76.5 us over seeds 1 to 100. The cost is at ss, -40 C, where the study's slowest case is within 0.5 us of its 80 us budget on the schematic.
      - Our rows startup_vdd_mismatch and startup_en_mismatch at ss_cold and fs_cold_1v0, restart_vdd and restart_vdd_long at every corner, and iq_mismatch over 40 samples at sf_hot_low. The study's 40 samples at both cases, its 500 us dip in every case and its supply current over 40 samples. Start-up at all 40 corner crossings.
 
+The library for other teams
+---------------------------
+
+A try at drawing five cells that no test instance covered, following the README and the user page as a new user would, found the counts that designers use most refused or drawn off-centroid without a word. The user page "skylayout primitives" gives the counts, the worked example and the row-level calls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - P1
+     - A 1:3 nfet_01v8_lvt mirror of one input unit, a pfet_01v8 pair of three units a side and a res_xhigh_po array of three units a half were refused in every common-centroid form, or drawn as ABAB with the centroids up to 2.12 um apart and no message. Refusals did not name the cell, two primitives could not share a cell, and the page did not describe the calls that lvref uses.
+     - serious
+     - The pair takes 1 to 8 units a side, the mirror one or two input units at ratios of 1 to 8, and the resistor array 1 to 8 units a half. Where one count is even, the calls find rows with one centroid in one row and in two dimensions. Where both are odd, no whole rows have one, and the page gives the reason. The call then refuses with the cell's name, the counts, the closest rows and the nearest counts that work, and draws the closest rows only with ``centroid="best"``, with a warning and the offset. Every array call takes x, y and a map of port names, the row-level calls are documented, and lvref's roles moved to its own generator folder with every netlist and layout unchanged.
+     - tests/test_arrange.py for every count from 1 to 8 and the first past each end. The test instances pair_three, mirror_three and res_three with our rows pair_three_offset, mirror_three_ratio and res_three_ratio, and the worked example tail_pair with our row tail_pair_balance, in signoff/primitives.toml. tests/test_user_page.py holds the page's quotes and sessions to the files, and tests/test_built_views.py holds every built netlist and layout to its committed copy.
+
 Corner crossings
 ----------------
 

@@ -40,11 +40,12 @@ The set-up needs `python3` to be Python 3.11 or 3.12. hdl21 7.0.0 and sky130-hdl
 | Folder | Contents |
 |---|---|
 | params | the sizes of each block and of the primitives' test instances, read by both generators |
-| skylayout | the layout library: parameter reader, Magic Tcl writer and runner, devices, guard rings, matched pairs, routing and the layout check |
-| generators | the Hdl21 netlist generators, the layout generators and the KLayout picture writer |
+| skylayout | the layout library: the kit's device tables and the test instances' reader, Magic Tcl writer and runner, devices, guard rings, row patterns, matched arrays, routing and the layout check |
+| generators | the Hdl21 netlist generators, lvref's roles and parameter reader, the layout generators and the KLayout picture writer |
+| examples | the worked example of the user page, a cell of two primitives with its hand-written netlist, bench and sign-off configuration |
 | benches | ngspice decks that signoff runs, for lvref and for the primitives |
 | signoff | sign-off configurations, the locked limits files and the open items |
-| tests | pytest tests, their input cases and the planted faults |
+| tests | pytest tests, their input cases, the committed copies of the built netlists and layout digests, and the planted faults |
 | views | hand-over views, now the LEF abstract |
 | characterise | the ngspice runner, the design equations, the return ratio, the lvref pair study and the start-up study |
 | doc | the design review table, the design notes, the primitives' user page, and the studies' reports, plot and layout pictures |
@@ -53,6 +54,6 @@ The set-up needs `python3` to be Python 3.11 or 3.12. hdl21 7.0.0 and sky130-hdl
 
 The signed-off lvref is the buffered gate. generators/lvref_buffered.py writes its netlist from params/lvref_buffered.toml, as build/netlist/lvref.spice for the sign-off and as build/netlist/lvref_buffered.spice for the start-up study, and generators/lvref_layout.py lays it out from the four cells in generators/lvref_cells/. `make startup-study` runs the project's benches and its own test tops on the schematic and writes doc/lvref_startup.md. It exits with an error while any budget of the plan is missed, and its run at commit cfa4763 met all 179, including the skewed corners sf and fs at 1.0 V and 40 mismatch samples at ss, -40 C and at fs, -40 C, 1.0 V. tests/test_conformance.py also fails while params/lvref_buffered.toml differs from the sizes that the committed report ran. The design note "lvref with the buffered gate" explains the sizes and gives the figures after extraction. The study is not part of `make test`, and its tests in tests/test_startup_study.py run one operating point and one return ratio of the top on every CI run.
 
-The user page "skylayout primitives" under doc/ shows how to draw a pair, a mirror, a resistor array, a capacitor array and a ring, and describes the layout check, the test instances and their figures.
+The user page "skylayout primitives", doc/primitives.md, starts with a worked example from a script to a clean sign-off of a cell of our own. It then shows how to draw a pair, a mirror, a resistor array, a capacitor array and a ring, which counts share a common centroid, how to place several primitives in one cell and the row-level calls that lvref's cells use, and it describes the layout check, the test instances and their figures. tests/test_user_page.py holds the page's quoted files and Python sessions equal to the code.
 
-`make views` writes build/netlist/lvref.spice, build/netlist/lvref_buffered.spice, build/gds/lvref.gds and build/lef/lvref.lef from a clean clone, and the netlist and GDS of each primitive test instance (pair_interdigitated, pair_centroid, pair_pfet, mirror, res_array and mim_array). Nothing under build/ is committed. The LEF abstract is also kept under views/, and the sign-off checks that the committed copy equals the one just built, so a layout change needs `cp build/lef/lvref.lef views/lvref.lef`.
+`make views` writes build/netlist/lvref.spice, build/netlist/lvref_buffered.spice, build/gds/lvref.gds and build/lef/lvref.lef from a clean clone, the netlist and GDS of each primitive test instance (pair_interdigitated, pair_centroid, pair_pfet, mirror, res_array, mim_array, pair_three, mirror_three and res_three) and the GDS of the worked example, tail_pair. Nothing under build/ is committed. The LEF abstract is also kept under views/, and the sign-off checks that the committed copy equals the one just built, so a layout change needs `cp build/lef/lvref.lef views/lvref.lef`. tests/test_built_views.py also holds every built netlist, apart from its comment lines, to a copy under tests/cases/views/ and every built GDS, apart from its date fields, to a digest there, so that neither a change of interpreter nor a refactor changes a view unseen. After a change that is meant to alter a view, `make views` and `.venv/bin/python tests/cases/views/record.py` write the copies and digests again.
