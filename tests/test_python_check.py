@@ -21,23 +21,26 @@ def stand_in(tmp_path, printed):
     return path
 
 
-@pytest.mark.parametrize("version", ["3.11", "3.12"])
+@pytest.mark.parametrize("version", ["3.11", "3.12", "3.13"])
 def test_accepted_versions(tmp_path, version):
-    assert check(stand_in(tmp_path, version)).returncode == 0
+    result = check(stand_in(tmp_path, version))
+    assert result.returncode == 0
+    assert result.stdout == f"{version}\n"
 
 
-@pytest.mark.parametrize("version", ["3.10", "3.13"])
+@pytest.mark.parametrize("version", ["3.10", "3.14"])
 def test_versions_just_outside_refused(tmp_path, version):
     result = check(stand_in(tmp_path, version))
     assert result.returncode == 1
-    assert f"is Python {version}; the set-up needs Python 3.11 or 3.12" in result.stderr
+    assert result.stdout == ""
+    assert f"is Python {version}; the set-up needs Python 3.11, 3.12 or 3.13" in result.stderr
     assert "hdl21 7.0.0" in result.stderr
 
 
 def test_garbled_version_refused(tmp_path):
     result = check(stand_in(tmp_path, "Python three"))
     assert result.returncode == 1
-    assert "needs Python 3.11 or 3.12" in result.stderr
+    assert "needs Python 3.11, 3.12 or 3.13" in result.stderr
 
 
 def test_missing_interpreter_refused(tmp_path):
