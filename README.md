@@ -23,7 +23,7 @@ make crossings     # the op bench and both start-up benches on the extracted lvr
 
 The set-up needs `python3` to be Python 3.11, 3.12 or 3.13. The pinned numpy takes nothing older than 3.11, and `.ci/run` checks the interpreter first and stops with a message on any other version. It creates `.venv` (numpy, scipy, pytest, gdstk, matplotlib, klayout) from requirements.txt and `.venv-hdl21` (hdl21, sky130-hdl21) from requirements-hdl21.txt, both with exact versions, and installs the skylayout package into `.venv` with `pip install -e .`. The package's user page, "skylayout primitives", lies in doc/primitives.md. requirements.txt also pins setuptools, which builds that package. The netlist generator runs in `.venv-hdl21` and everything else in `.venv`.
 
-Python 3.13 takes a route of its own, because Debian 13's own /usr/bin/python3 is 3.13. hdl21 7.0.0, sky130-hdl21 7.0.0 and vlsirtools 7.0.0 declare nothing newer than 3.12, and the pydantic 2.6.4 that hdl21 gets on 3.11 has no pydantic-core build for 3.13. On 3.13, `.ci/run` therefore fills `.venv-hdl21` from requirements-hdl21-py313.txt, which pins pydantic 1.10.27 in its place and keeps the other versions, and passes `--ignore-requires-python` to pip there and for the skylayout package, whose pyproject.toml also declares Python below 3.13. requirements.txt installs on 3.13 as it is. On that route the netlists that `make views` writes equal those from 3.11 byte for byte, and `make test` passes.
+Python 3.13 takes a route of its own, because Debian 13's own /usr/bin/python3 is 3.13. hdl21 7.0.0, sky130-hdl21 7.0.0 and vlsirtools 7.0.0 declare nothing newer than 3.12, and the pydantic 2.6.4 that hdl21 gets on 3.11 has no pydantic-core build for 3.13. On 3.13, `.ci/run` therefore fills `.venv-hdl21` from requirements-hdl21-py313.txt, which pins pydantic 1.10.27 in its place and keeps the other versions, and passes `--ignore-requires-python` to pip there. The skylayout package itself declares 3.11 to 3.13. requirements.txt installs on 3.13 as it is. On that route the netlists that `make views` writes equal those from 3.11 byte for byte, and `make test` passes.
 
 `.ci/run` installs make and patch from Debian where they are missing, and also the interpreter's venv package, python3.13-venv for Debian 13's Python, where the interpreter has no ensurepip. Debian's Python makes a venv with pip only through that package. It installs none of the tools below.
 
