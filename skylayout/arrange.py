@@ -145,5 +145,15 @@ def unreachable(first, second, rows, centroid, pitch=None, balanced=False):
     )
 
 
+def misfit(first, second, misfit_words, one_row, pitch=None, balanced=False):
+    """The refusal of odd counts in a row count they do not fill, carrying the closest single row."""
+    best = closest(first, second, 1, pitch or (1.0, 1.0), balanced)
+    return NoCentroid(
+        f"{misfit_words}, and both counts are odd, so no whole rows give them one centroid; "
+        f"{one_row} with centroid='best' draws {best[0]} with the centroids {apart(best, pitch)} apart",
+        best,
+    )
+
+
 def divisors(total, least=2):
     return [rows for rows in range(least, total + 1) if total % rows == 0]

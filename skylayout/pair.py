@@ -6,11 +6,10 @@ from dataclasses import dataclass
 from skylayout.arrange import (  # noqa: F401
     LayoutError,
     NoCentroid,
-    apart,
     centroid_choice,
-    closest,
     distance,
     divisors,
+    misfit,
     point_symmetric,
     spread,
     swapped,
@@ -62,12 +61,7 @@ def pattern(arrangement, first, second, rows=1, order="ABBA", centroid="exact", 
         raise LayoutError(f"a common-centroid arrangement needs two rows or more, not {rows!r}; arrangement='interdigitated' draws one row")
     total = first + second
     if total % rows and first % 2 and second % 2:
-        best = closest(first, second, 1, pitch or (1.0, 1.0))
-        raise NoCentroid(
-            f"{first} and {second} units do not fill {rows} rows of equal length, and both are odd, so no whole rows give them "
-            f"one centroid; arrangement='interdigitated' with centroid='best' draws {best[0]} with the centroids {apart(best, pitch)} apart",
-            best,
-        )
+        raise misfit(first, second, f"{first} and {second} units do not fill {rows} rows of equal length", "arrangement='interdigitated'", pitch)
     if total % rows:
         fitting = ", ".join(str(count) for count in divisors(total) if count <= MAX_ROWS) or "none"
         raise LayoutError(f"{first} and {second} units do not fill {rows} rows of equal length; rows of {fitting} would, and so would arrangement='interdigitated'")

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from skylayout.devices import generate
-from skylayout.arrange import NoCentroid, apart, centroid_choice, closest, unreachable
+from skylayout.arrange import centroid_choice, misfit, unreachable
 from skylayout.pair import Array, LayoutError, Member, arranged, counted, labels, label_ports, spread, swapped, told
 from skylayout.params import CONNECTIONS, RESISTOR_LENGTH_MIN, RESISTOR_WIDTH
 from skylayout.ring import substrate_ring
@@ -79,12 +79,7 @@ def pattern(units, rows=1, centroid="exact", pitch=None):
     centroid_choice(centroid)
     if units % rows:
         if units % 2:
-            best = closest(units, units, 1, pitch or (1.0, 1.0), balanced=True)
-            raise NoCentroid(
-                f"{units} units a half do not share evenly among {rows} rows, and {units} is odd, so no whole rows give "
-                f"the halves one centroid; rows=1 with centroid='best' draws {best[0]} with the centroids {apart(best, pitch)} apart",
-                best,
-            )
+            raise misfit(units, units, f"{units} units a half do not share evenly among {rows} rows", "rows=1", pitch, balanced=True)
         fitting = ", ".join(str(count) for count in range(1, units + 1) if units % count == 0)
         raise LayoutError(f"{units} units a half do not share evenly among {rows} rows; rows of {fitting} would")
     per_row = units // rows

@@ -118,7 +118,7 @@ def test_refused_cells_of_the_first_try():
 
     with pytest.raises(LayoutError) as refusal:
         resistor_array(magic.Script("case"), "divider", "res_xhigh_po_0p35", 10.0, 3, rows=2)
-    assert str(refusal.value).startswith("divider: 3 units a half do not share evenly among 2 rows, and 3 is odd")
+    assert str(refusal.value).startswith("divider: 3 units a half do not share evenly among 2 rows, and both counts are odd")
     assert "rows=1 with centroid='best' draws ABABBA" in str(refusal.value)
 
 

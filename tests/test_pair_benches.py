@@ -37,24 +37,7 @@ vga ga s {gate}
 
 
 # The pfet stand-in holds each gate below the common source, which the pfet bench puts on vdd.
-PFET_STAND_INS = {
-    "pair": """
-.subckt {cell} da db ga gb s b
-vga s ga {gate}
-vgb s gb {{{gate} + offset}}
-.ends {cell}
-""",
-    "without_gb_port": """
-.subckt {cell} da db ga s b
-vga s ga {gate}
-.ends {cell}
-""",
-    "without_gb_source": """
-.subckt {cell} da db ga gb s b
-vga s ga {gate}
-.ends {cell}
-""",
-}
+PFET_STAND_INS = {name: text.replace("vga ga s", "vga s ga").replace("vgb gb s", "vgb s gb") for name, text in STAND_INS.items()}
 
 
 def bench(deck):

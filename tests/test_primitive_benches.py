@@ -20,17 +20,6 @@ MIRROR_WITHOUT_OUT = """
 vgate in s 0.6
 .ends mirror
 """
-MIRROR_THREE = """
-.subckt mirror_three in out s b
-vgate in s 0.6
-fout out s vgate {{3 * (1 + error / 100)}}
-.ends mirror_three
-"""
-MIRROR_THREE_WITHOUT_OUT = """
-.subckt mirror_three in s b
-vgate in s 0.6
-.ends mirror_three
-"""
 RESISTORS = """
 .subckt res_array pa na pb nb sub
 ra pa na 100k
@@ -52,6 +41,8 @@ cb pb nb {{215f * (1 + error / 100) - 5f}}
 cpb nb sub 5f
 .ends mim_array
 """
+MIRROR_THREE = MIRROR.replace("mirror", "mirror_three").replace("{{4 *", "{{3 *")
+MIRROR_THREE_WITHOUT_OUT = MIRROR_WITHOUT_OUT.replace("mirror", "mirror_three")
 RESISTORS_THREE = RESISTORS.replace("res_array", "res_three")
 RESISTORS_THREE_WITHOUT_NB = RESISTORS_WITHOUT_NB.replace("res_array", "res_three")
 CAPACITORS_WITHOUT_NB = """
